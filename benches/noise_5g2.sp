@@ -1,0 +1,28 @@
+* noise_5g2: noise figure at 5.25 GHz, 5.2 GHz mode
+.include spice/chotune.spice
+.include benches/harness.spice
+.param b1=0 b0=0
+
+* The source resistor is noiseless here and its 290 K noise is added below,
+* because ngspice's resistor temp parameter acts as an offset.
+vin source 0 dc 0 ac 1
+rsource source rf_in 50 noisy=0
+rload rf_out 0 50
+xdut rf_in rf_out band0 band1 ibias vdd 0 chotune
+
+.control
+set num_threads=1
+set sqrnoise
+noise v(rf_out) vin lin 2 5.25e9 5.251e9 1
+setplot noise1
+* sqrnoise: the spectrum is already in V^2/Hz
+let excess = inoise_spectrum[0]
+let factor = 1 + excess / (4 * 1.380649e-23 * 290 * 50)
+let nf = 10 * log10(factor)
+echo "nf_db = $&nf"
+
+* contributors over the 1 MHz above the centre
+setplot noise2
+print all > contributors.txt
+.endc
+.end

@@ -1,0 +1,50 @@
+#!/usr/bin/env tclsh
+# Transient gain of each pin code at its band centre, and the worst of the four:
+# function_figures.tcl DIR reads DIR/source_CODE.txt and DIR/out_CODE.txt (time, volts)
+# and the band centres and headroom lines of DIR/run.log.
+source [file join [file dirname [info script]] rf.tcl]
+source [file join [file dirname [info script]] worst_of.tcl]
+
+# whole cycles measured at the end of each run
+set cycles 20
+
+proc code_gain_db {folder code frequency cycles} {
+    set emf [rf::tone_amplitude [rf::read_wave [file join $folder source_$code.txt]] $frequency $cycles]
+    set out [rf::tone_amplitude [rf::read_wave [file join $folder out_$code.txt]] $frequency $cycles]
+    if {$emf <= 0 || $out <= 0} {
+        error "code $code: no tone found"
+    }
+    # transducer gain into the 50 ohm load from a 50 ohm source, as S21
+    return [expr {20.0 * log10(2.0 * $out / $emf)}]
+}
+
+proc function_figures {folder cycles} {
+    set log [file join $folder run.log]
+    set centres [rf::log_figures $log centre_hz_*]
+    set lines {}
+    set gains {}
+    foreach code {00 01 11 10} {
+        if {![dict exists $centres centre_hz_$code]} {
+            error "$log has no centre_hz_$code"
+        }
+        set gain [code_gain_db $folder $code [dict get $centres centre_hz_$code] $cycles]
+        lappend gains $gain
+        lappend lines [format "gain_db_%s = %.4f" $code $gain]
+    }
+    lappend lines [format "gain_min_db = %.4f" [rf::worst min $gains]]
+    lappend lines [format "sink_vds_min_v = %.4f" [worst_of_codes $log sink_vds_min min]]
+    lappend lines [format "off_switch_v_max = %.4f" [worst_of_codes $log off_switch_v max]]
+    return $lines
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "function_figures.tcl"} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: function_figures.tcl DIR"
+        exit 2
+    }
+    if {[catch {function_figures [lindex $argv 0] $cycles} lines]} {
+        puts stderr "function_figures: $lines"
+        exit 1
+    }
+    puts [join $lines \n]
+}

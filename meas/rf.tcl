@@ -1,0 +1,223 @@
+# RF measurements on ngspice wrdata files
+package require Tcl 8.6
+package require math::complexnumbers
+
+namespace eval rf {
+    namespace import ::math::complexnumbers::*
+}
+
+# numeric table
+proc rf::read_table {path columns} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set handle [open $path r]
+    set rows {}
+    set number 0
+    while {[gets $handle line] >= 0} {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != $columns} {
+            close $handle
+            error "$path line $number: expected $columns numbers"
+        }
+        foreach word $line {
+            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+                close $handle
+                error "$path line $number: '$word' is not a number"
+            }
+        }
+        lappend rows $line
+    }
+    close $handle
+    if {[llength $rows] == 0} {
+        error "$path holds no data"
+    }
+    return $rows
+}
+
+# S-parameter rows: wrdata of S_1_1 S_2_1 S_1_2 S_2_2
+proc rf::read_sparams {path} {
+    set rows {}
+    set previous -1
+    foreach line [read_table $path 12] {
+        lassign $line f a11 b11 f21 a21 b21 f12 a12 b12 f22 a22 b22
+        if {$f21 != $f || $f12 != $f || $f22 != $f} {
+            error "$path: frequency columns disagree at $f Hz"
+        }
+        if {$f <= $previous} {
+            error "$path: frequency not rising at $f Hz"
+        }
+        set previous $f
+        lappend rows [list $f [list $a11 $b11] [list $a21 $b21] [list $a12 $b12] [list $a22 $b22]]
+    }
+    return $rows
+}
+
+# Edwards-Sinsky stability factor
+proc rf::mu {s11 s21 s12 s22} {
+    set delta [- [* $s11 $s22] [* $s12 $s21]]
+    set numerator [expr {1.0 - [mod $s11] ** 2}]
+    set denominator [expr {[mod [- $s22 [* $delta [conj $s11]]]] + [mod [* $s12 $s21]]}]
+    if {$denominator == 0.0} {
+        error "mu undefined: S22 - delta S11* and S12 S21 are both zero"
+    }
+    return [expr {$numerator / $denominator}]
+}
+
+proc rf::db {value} {
+    set magnitude [mod $value]
+    if {$magnitude <= 0.0} {
+        error "zero magnitude has no dB value"
+    }
+    return [expr {20.0 * log10($magnitude)}]
+}
+
+# dB of one parameter (1 = S11, 2 = S21, 3 = S12, 4 = S22), linear in frequency between points
+proc rf::db_at {rows index frequency} {
+    set below {}
+    foreach row $rows {
+        set f [lindex $row 0]
+        set value [db [lindex $row $index]]
+        if {$f == $frequency} {
+            return $value
+        }
+        if {$f > $frequency} {
+            if {$below eq ""} {
+                break
+            }
+            lassign $below f0 v0
+            return [expr {$v0 + ($value - $v0) * ($frequency - $f0) / ($f - $f0)}]
+        }
+        set below [list $f $value]
+    }
+    error "$frequency Hz lies outside the sweep"
+}
+
+proc rf::mu_rows {rows fmin fmax} {
+    set values {}
+    foreach row $rows {
+        lassign $row f s11 s21 s12 s22
+        if {$f >= $fmin && $f <= $fmax} {
+            lappend values [mu $s11 $s21 $s12 $s22]
+        }
+    }
+    if {[llength $values] == 0} {
+        error "no point between $fmin and $fmax Hz"
+    }
+    return $values
+}
+
+proc rf::mu_min {rows fmin fmax} {
+    return [worst min [mu_rows $rows $fmin $fmax]]
+}
+
+# mu at the sweep's first point, which must lie at frequency (within 1%)
+proc rf::mu_first {rows frequency} {
+    lassign [lindex $rows 0] f s11 s21 s12 s22
+    if {abs($f - $frequency) > 0.01 * $frequency} {
+        error "sweep starts at $f Hz, not $frequency Hz"
+    }
+    return [mu $s11 $s21 $s12 $s22]
+}
+
+# worst of several figures
+proc rf::worst {sense values} {
+    if {$sense ni {min max}} {
+        error "sense must be min or max, not '$sense'"
+    }
+    if {[llength $values] == 0} {
+        error "no values to choose from"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    return [tcl::mathfunc::$sense {*}$values]
+}
+
+# Amplitude of the component at frequency over the last whole cycles of a sampled
+# waveform. Time steps need not be even: both projections are integrated by trapezoids.
+proc rf::tone_amplitude {samples frequency cycles} {
+    if {$frequency <= 0 || $cycles < 1} {
+        error "frequency and cycle count must be positive"
+    }
+    set count [llength $samples]
+    if {$count < 2} {
+        error "too few samples"
+    }
+    set stop [lindex $samples end 0]
+    set start [expr {$stop - $cycles / double($frequency)}]
+    if {[lindex $samples 0 0] > $start + 1e-15} {
+        error "waveform shorter than $cycles cycles"
+    }
+    set last -1e300
+    foreach sample $samples {
+        set t [lindex $sample 0]
+        if {$t <= $last} {
+            error "time not rising at $t"
+        }
+        set last $t
+    }
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    set in_phase 0.0
+    set quadrature 0.0
+    set previous {}
+    foreach sample $samples {
+        lassign $sample t v
+        if {$t < $start} {
+            set previous [list $t $v]
+            continue
+        }
+        if {$previous ne "" && [lindex $previous 0] < $start} {
+            # interpolate onto the window's start
+            lassign $previous tp vp
+            set v0 [expr {$vp + ($v - $vp) * ($start - $tp) / ($t - $tp)}]
+            set previous [list $start $v0]
+        }
+        if {$previous ne ""} {
+            lassign $previous tp vp
+            set dt [expr {$t - $tp}]
+            set in_phase [expr {$in_phase + 0.5 * $dt * ($vp * cos($omega * $tp) + $v * cos($omega * $t))}]
+            set quadrature [expr {$quadrature + 0.5 * $dt * ($vp * sin($omega * $tp) + $v * sin($omega * $t))}]
+        }
+        set previous [list $t $v]
+    }
+    set window [expr {$stop - $start}]
+    return [expr {2.0 / $window * hypot($in_phase, $quadrature)}]
+}
+
+# time and one voltage from wrdata (two columns)
+proc rf::read_wave {path} {
+    set samples {}
+    foreach row [read_table $path 2] {
+        lappend samples $row
+    }
+    return $samples
+}
+
+# Lines "name = number" of a log, as a dict; a named figure that is missing or not a number is an error
+proc rf::log_figures {path pattern} {
+    if {![file readable $path]} {
+        error "no log $path"
+    }
+    set handle [open $path r]
+    set figures [dict create]
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.#:]*)\s*=\s*(\S+)\s*$} $line -> name value] && [string match $pattern $name]} {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+                close $handle
+                error "$path: $name = '$value' is not a number"
+            }
+            dict set figures $name $value
+        }
+    }
+    close $handle
+    return $figures
+}
+
+package provide chotune::rf 1.0

@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -80 80 -80 {}
+L 4 80 -80 80 80 {}
+L 4 80 80 -80 80 {}
+L 4 -80 80 -80 -80 {}
+L 4 -100 -60 -80 -60 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=tank dir=inout}
+T {tank} -75 -64 0 0 0.2 0.2 {}
+L 4 -100 -40 -80 -40 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=en_mid dir=in}
+T {en_mid} -75 -44 0 0 0.2 0.2 {}
+L 4 -100 -20 -80 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=en_mid_b dir=in}
+T {en_mid_b} -75 -24 0 0 0.2 0.2 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=en_low dir=in}
+T {en_low} -75 -4 0 0 0.2 0.2 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=en_low_b dir=in}
+T {en_low_b} -75 16 0 0 0.2 0.2 {}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=vdd dir=inout}
+T {vdd} -75 36 0 0 0.2 0.2 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=vss dir=inout}
+T {vss} -75 56 0 0 0.2 0.2 {}
+T {@symname} 0 -95 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 85 0 0 0.25 0.25 {hcenter=true}
