@@ -5,7 +5,7 @@ BENCHES := sp_2g4 sp_3g5 sp_5g2 sp_5g2_alt noise_2g4 noise_3g5 noise_5g2 power f
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists sim test signoff clean
+.PHONY: all netlists sim test crossings clean
 
 all: netlists
 
@@ -30,6 +30,10 @@ test: netlists
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run signoff/chotune.toml
+
+# every bench at five crossed corners, outside CI
+crossings: netlists
+	signoff run benches/crossings.toml
 
 clean:
 	rm -rf build

@@ -106,4 +106,6 @@ reading of the plan and were taken along with the first build.
      - band_decode drives the enable lines at low impedance, with a MIM on
        each line. Every switch has its own gate rppd of at least 10 kohm in
        the cell that holds it, so no two switch gates share a floating net.
+       Patched back to shared feeds once, the 5.2 GHz code's S11 at
+       5.25 GHz rose from -19.6 to -9.5 dB (tt).
      - s11_5g25, mu_5g2 and mu_5g2_alt on the whole LNA

@@ -22,7 +22,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 -330 0 0 {name=l1 lab=tank}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=l2 lab=mid}
-T {0.74 pF, tunes 5.25 GHz down to 3.5 GHz} 50 -320 0 0 0.2 0.2 {}
+T {0.66 pF, tunes 5.25 GHz down to 3.5 GHz} 50 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MS3
 l=0.13u
 w=160u
@@ -143,8 +143,8 @@ m=1
 }
 C {devices/lab_pin.sym} 1200 -330 0 0 {name=l25 lab=tank}
 C {devices/lab_pin.sym} 1200 -270 0 0 {name=l26 lab=dq_r}
-T {92 ohm with CQ loads the tank with about
-140 ohm and 140 fF at 5.25 GHz} 1250 -320 0 0 0.2 0.2 {}
+T {264 ohm with CQ: 374 ohm and 50 fF
+across the tank at 5.25 GHz} 1250 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -150 0 0 {name=CQ
 model=cap_cmim
 w=11.0e-6
@@ -154,7 +154,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1200 -180 0 0 {name=l27 lab=dq_r}
 C {devices/lab_pin.sym} 1200 -120 0 0 {name=l28 lab=dq}
-T {0.45 pF, sets the de-Q with RQ} 1250 -170 0 0 0.2 0.2 {}
+T {0.18 pF, small so the 5.2 GHz tank stays high} 1250 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MS5
 l=0.13u
 w=100u

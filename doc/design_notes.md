@@ -108,6 +108,27 @@ most gain and the least noise, so it is left as it is.
 Each is `signoff sim signoff/chotune.toml BENCH --corner CORNER` on the
 schematics.
 
+## Shared switch gate feeds
+
+The plan first put the switch gate resistors in band_decode, one per enable
+line, so that MS2 and MS4 (and MS1 and MS3) shared a gate net that floats at
+RF. We built each switch with its own gate rppd from the start. To see what the
+shared feed would have cost, the netlists were patched once outside CI (one
+23 kohm rppd per line in the core, the switch gates tied to it) and the 5.2 GHz
+code was swept. S11 at 5.25 GHz rose from -19.6 to -9.5 dB at tt and from
+-22.4 to -9.6 dB at ff_cold, and S21 fell by 3.2 to 3.4 dB, because the tank
+reaches Lg through C3 and the two off gates. mu stayed at its 0.1 GHz floor.
+
+## Corner crossings
+
+`make crossings` runs every bench of signoff/chotune.toml at five more corners
+outside CI: ss at 1.32 V and -40 C, ff at 1.08 V and 85 C, and passives
+crossed against transistors (ss with cap bcs, ff with cap wcs, ss with res bcs
+and cap wcs). On the schematics every row held. The worst new cases were ss
+with res bcs and cap wcs at 85 C (transient gain 10.95 dB, S21 at 2.44 GHz
+11.29 dB, NF at 2.44 GHz 3.80 dB) and ss with cap bcs (S11 at 2.44 GHz
+-13.8 dB). These are to be run again on the extracted cells.
+
 ## Simulator traps
 
 **Resistor temp acts as an offset.** ngspice 45 took `temp=16.85` on a resistor
