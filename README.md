@@ -62,6 +62,7 @@ CI prints.
 ```
 make sim     # the whole LNA at the typical corner: every bench, then the results table
 make test    # the measurement tests, then signoff run on signoff/chotune.toml
+make crossings   # every bench at five crossed corners, outside CI
 ```
 
 `make test` is the test command that CI runs (`.ci/run` installs what is missing,
