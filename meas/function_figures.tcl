@@ -1,16 +1,16 @@
 #!/usr/bin/env tclsh
 # Transient gain of each pin code at its band centre, and the worst of the four:
 # function_figures.tcl DIR reads DIR/source_CODE.txt and DIR/out_CODE.txt (time, volts)
-# and the band centres and headroom lines of DIR/run.log.
+# and the band centres, stop times, headroom and device voltage lines of DIR/run.log.
 source [file join [file dirname [info script]] rf.tcl]
 source [file join [file dirname [info script]] worst_of.tcl]
 
 # whole cycles measured at the end of each run
-set cycles 20
+set cycles 10
 
-proc code_gain_db {folder code frequency cycles} {
-    set emf [rf::tone_amplitude [rf::read_wave [file join $folder source_$code.txt]] $frequency $cycles]
-    set out [rf::tone_amplitude [rf::read_wave [file join $folder out_$code.txt]] $frequency $cycles]
+proc code_gain_db {folder code frequency stop cycles} {
+    set emf [rf::tone_amplitude [rf::read_wave [file join $folder source_$code.txt] $stop] $frequency $cycles]
+    set out [rf::tone_amplitude [rf::read_wave [file join $folder out_$code.txt] $stop] $frequency $cycles]
     if {$emf <= 0 || $out <= 0} {
         error "code $code: no tone found"
     }
@@ -20,20 +20,23 @@ proc code_gain_db {folder code frequency cycles} {
 
 proc function_figures {folder cycles} {
     set log [file join $folder run.log]
-    set centres [rf::log_figures $log centre_hz_*]
+    set figures [dict merge [rf::log_figures $log centre_hz_*] [rf::log_figures $log stop_s_*]]
     set lines {}
     set gains {}
     foreach code {00 01 11 10} {
-        if {![dict exists $centres centre_hz_$code]} {
-            error "$log has no centre_hz_$code"
+        foreach name [list centre_hz_$code stop_s_$code] {
+            if {![dict exists $figures $name]} {
+                error "$log has no $name"
+            }
         }
-        set gain [code_gain_db $folder $code [dict get $centres centre_hz_$code] $cycles]
+        set gain [code_gain_db $folder $code [dict get $figures centre_hz_$code] [dict get $figures stop_s_$code] $cycles]
         lappend gains $gain
         lappend lines [format "gain_db_%s = %.4f" $code $gain]
     }
     lappend lines [format "gain_min_db = %.4f" [rf::worst min $gains]]
     lappend lines [format "sink_vds_min_v = %.4f" [worst_of_codes $log sink_vds_min min]]
     lappend lines [format "off_switch_v_max = %.4f" [worst_of_codes $log off_switch_v max]]
+    lappend lines [format "device_v_max = %.4f" [worst_of_codes $log device_v max]]
     return $lines
 }
 

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] rf.tcl]
 # Shares of the input-referred noise power (the deck sets sqrnoise, so values are V^2).
 # A name that is another name plus a suffix is a part of that device and is left out.
 proc noise_shares {path} {
-    set figures [rf::log_figures $path inoise_total*]
+    set figures [dict filter [rf::read_listing $path] key inoise_total*]
     if {![dict exists $figures inoise_total]} {
         error "$path has no inoise_total"
     }
@@ -32,12 +32,12 @@ proc noise_shares {path} {
 
 if {[info exists argv0] && [file tail $argv0] eq "noise_top.tcl"} {
     lassign $argv path count
-    if {$path eq ""} {
-        puts stderr "usage: noise_top.tcl FILE ?COUNT?"
-        exit 2
-    }
     if {$count eq ""} {
         set count 6
+    }
+    if {$path eq "" || [llength $argv] > 2 || ![string is digit -strict $count]} {
+        puts stderr "usage: noise_top.tcl FILE ?COUNT?"
+        exit 2
     }
     if {[catch {noise_shares $path} shares]} {
         puts stderr "noise_top: $shares"

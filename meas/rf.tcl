@@ -2,41 +2,105 @@
 package require Tcl 8.6
 package require math::complexnumbers
 
+# Numbers are accepted only as ngspice writes them with numdgt=10 (set by the
+# sign-off start-up file): wrdata fields as "% .10e", print lines with ten
+# decimals or nine after a minus sign, and echo of $&vector as "%G".
 namespace eval rf {
     namespace import ::math::complexnumbers::*
+    variable wrdata_number {-?\d\.\d{10}e[-+]\d{2,3}}
+    variable print_number {\d\.\d{10}e[-+]\d{2,3}|-\d\.\d{9}e[-+]\d{2,3}}
+    variable echo_number {-?\d+(?:\.\d+)?(?:E[-+]\d{2,3})?}
+    variable argument_number {-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?}
+    # relative slack on sweep ends and stop times
+    variable slack 1e-6
 }
 
-# numeric table
+# text in one of the formats above, returned as it is
+proc rf::number {text format} {
+    if {![regexp "^(?:$format)\$" $text]} {
+        error "'$text' is not a number"
+    }
+    finite $text
+    return $text
+}
+
+# The value is converted and checked here, because Tcl reads 1e999 as Inf
+# without complaint and NaN only fails later, inside expr.
+proc rf::finite {text} {
+    if {![string is double -strict $text]} {
+        error "'$text' is not a number"
+    }
+    if {[catch {expr {double($text)}} value] || abs($value) > 1.7976931348623157e308} {
+        error "'$text' is not finite"
+    }
+    return $value
+}
+
+# a number given on the command line
+proc rf::argument {text} {
+    variable argument_number
+    return [number $text $argument_number]
+}
+
+# numeric table from wrdata, every line of it
 proc rf::read_table {path columns} {
+    variable wrdata_number
     if {![file readable $path]} {
         error "no data file $path"
     }
     set handle [open $path r]
     set rows {}
-    set number 0
-    while {[gets $handle line] >= 0} {
-        incr number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {[catch {llength $line} count] || $count != $columns} {
-            close $handle
-            error "$path line $number: expected $columns numbers"
-        }
-        foreach word $line {
-            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
-                close $handle
-                error "$path line $number: '$word' is not a number"
+    set count 0
+    try {
+        while {[gets $handle line] >= 0} {
+            incr count
+            set words [regexp -all -inline {\S+} $line]
+            if {[llength $words] != $columns} {
+                error "$path line $count: expected $columns numbers"
             }
+            foreach word $words {
+                if {[catch {number $word $wrdata_number} message]} {
+                    error "$path line $count: $message"
+                }
+            }
+            lappend rows $words
         }
-        lappend rows $line
+    } finally {
+        close $handle
     }
-    close $handle
     if {[llength $rows] == 0} {
         error "$path holds no data"
     }
     return $rows
+}
+
+# "name = value" lines of an ngspice print listing, every line of it
+proc rf::read_listing {path} {
+    variable print_number
+    if {![file readable $path]} {
+        error "no listing $path"
+    }
+    set handle [open $path r]
+    set figures [dict create]
+    set count 0
+    try {
+        while {[gets $handle line] >= 0} {
+            incr count
+            if {![regexp {^(\S[^=]*) = (.*)$} $line -> name value]} {
+                error "$path line $count: not a 'name = value' line"
+            }
+            if {[catch {number $value $print_number} message]} {
+                error "$path line $count: $message"
+            }
+            dict set figures $name $value
+        }
+    } finally {
+        close $handle
+    }
+    if {[dict size $figures] == 0} {
+        error "$path holds no data"
+    }
+    return $figures
 }
 
 # S-parameter rows: wrdata of S_1_1 S_2_1 S_1_2 S_2_2
@@ -55,6 +119,22 @@ proc rf::read_sparams {path} {
         lappend rows [list $f [list $a11 $b11] [list $a21 $b21] [list $a12 $b12] [list $a22 $b22]]
     }
     return $rows
+}
+
+# the sweep that the deck runs: point count, first and last frequency
+proc rf::check_sweep {rows points start stop} {
+    variable slack
+    if {[llength $rows] != $points} {
+        error "sweep has [llength $rows] points, not $points"
+    }
+    set first [lindex $rows 0 0]
+    set last [lindex $rows end 0]
+    if {abs($first - $start) > $slack * abs($start)} {
+        error "sweep starts at $first Hz, not $start Hz"
+    }
+    if {abs($last - $stop) > $slack * abs($stop)} {
+        error "sweep ends at $last Hz, not $stop Hz"
+    }
 }
 
 # Edwards-Sinsky stability factor
@@ -133,9 +213,7 @@ proc rf::worst {sense values} {
         error "no values to choose from"
     }
     foreach value $values {
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
-            error "'$value' is not a number"
-        }
+        finite $value
     }
     return [tcl::mathfunc::$sense {*}$values]
 }
@@ -191,32 +269,38 @@ proc rf::tone_amplitude {samples frequency cycles} {
     return [expr {2.0 / $window * hypot($in_phase, $quadrature)}]
 }
 
-# time and one voltage from wrdata (two columns)
-proc rf::read_wave {path} {
-    set samples {}
-    foreach row [read_table $path 2] {
-        lappend samples $row
+# time and one voltage from wrdata, which must run to the stop time (seconds)
+proc rf::read_wave {path stop} {
+    variable slack
+    set samples [read_table $path 2]
+    set end [lindex $samples end 0]
+    if {$end < $stop * (1.0 - $slack)} {
+        error "$path ends at $end s, short of the stop at $stop s"
     }
     return $samples
 }
 
-# Lines "name = number" of a log, as a dict; a named figure that is missing or not a number is an error
+# Echoed "name = number" lines of a free-form log whose names match pattern, as a dict.
+# Other lines are passed over, but a matching line with a garbled value is an error.
 proc rf::log_figures {path pattern} {
+    variable echo_number
     if {![file readable $path]} {
         error "no log $path"
     }
     set handle [open $path r]
     set figures [dict create]
-    while {[gets $handle line] >= 0} {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.#:]*)\s*=\s*(\S+)\s*$} $line -> name value] && [string match $pattern $name]} {
-            if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
-                close $handle
-                error "$path: $name = '$value' is not a number"
+    try {
+        while {[gets $handle line] >= 0} {
+            if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.#:]*)\s*=\s*(.*?)\s*$} $line -> name value] && [string match $pattern $name]} {
+                if {[catch {number $value $echo_number} message]} {
+                    error "$path: $name = $message"
+                }
+                dict set figures $name $value
             }
-            dict set figures $name $value
         }
+    } finally {
+        close $handle
     }
-    close $handle
     return $figures
 }
 

@@ -1,15 +1,23 @@
 #!/usr/bin/env tclsh
-# Figures of one S-parameter sweep: sp_figures.tcl FILE CENTRE_HZ ?REJECT_HZ?
+# Figures of one S-parameter sweep: sp_figures.tcl FILE POINTS START_HZ STOP_HZ CENTRE_HZ ?REJECT_HZ?
+# POINTS START_HZ STOP_HZ repeat the deck's "sp lin" line, and the file must hold exactly that sweep.
 source [file join [file dirname [info script]] rf.tcl]
 
-if {[llength $argv] ni {2 3}} {
-    puts stderr "usage: sp_figures.tcl FILE CENTRE_HZ ?REJECT_HZ?"
+if {[llength $argv] ni {5 6}} {
+    puts stderr "usage: sp_figures.tcl FILE POINTS START_HZ STOP_HZ CENTRE_HZ ?REJECT_HZ?"
     exit 2
 }
-lassign $argv path centre reject
+lassign $argv path points start stop centre reject
 
 if {[catch {
+    foreach value [list $points $start $stop $centre {*}$reject] {
+        rf::argument $value
+    }
+    if {![string is digit -strict $points] || $points < 2} {
+        error "point count '$points' is not a whole number above 1"
+    }
     set rows [rf::read_sparams $path]
+    rf::check_sweep $rows $points $start $stop
     set s21 [rf::db_at $rows 2 $centre]
     set lines [list \
         [format "s21_db = %.4f" $s21] \

@@ -13,13 +13,42 @@ proc write_file {name text} {
     return $path
 }
 
+proc read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# One line as wrdata writes it. A word that is no number goes in as it is.
+proc wrdata_line {args} {
+    set line ""
+    foreach value $args {
+        if {[catch {format "% .10e " $value} field]} {
+            set field "$value "
+        }
+        append line $field
+    }
+    return $line
+}
+
 # one wrdata row of S_1_1 S_2_1 S_1_2 S_2_2
 proc sp_row {f s11 s21 s12 s22} {
     set row {}
     foreach s [list $s11 $s21 $s12 $s22] {
         lappend row $f {*}$s
     }
-    return [join $row " "]
+    return [wrdata_line {*}$row]
+}
+
+# rows of a linear sweep as read_sparams returns them
+proc sweep_rows {points start stop} {
+    set rows {}
+    for {set i 0} {$i < $points} {incr i} {
+        set f [expr {$start + $i * ($stop - $start) / ($points - 1)}]
+        lappend rows [list $f {0 0} {1 0} {0 0} {0 0}]
+    }
+    return $rows
 }
 
 # stability factor
@@ -99,6 +128,18 @@ test worst-sense {an unknown sense is an error} -body {
     rf::worst median {1 2}
 } -returnCodes error -match glob -result {sense must be*}
 
+test worst-overflow-max {1e999 is Inf, not the highest value, first or last} -body {
+    list [catch {rf::worst max {1e999 2.5}} first] $first [catch {rf::worst max {2.5 1e999}} last] $last
+} -result {1 {'1e999' is not finite} 1 {'1e999' is not finite}}
+
+test worst-overflow-min {-1e999 is not the lowest value, and 1e999 is not dropped from a min} -body {
+    list [catch {rf::worst min {-1e999 2.5}}] [catch {rf::worst min {2.5 1e999}}]
+} -result {1 1}
+
+test worst-nan {NaN is an error in either place} -body {
+    list [catch {rf::worst min {NaN 3.5}} first] $first [catch {rf::worst max {3.5 nan}} last] $last
+} -result {1 {'NaN' is not finite} 1 {'nan' is not finite}}
+
 # tone amplitude over whole cycles
 
 test tone-sine {a 0.7 V sine at 1 GHz on uneven steps reads 0.7 V} -body {
@@ -136,7 +177,7 @@ test read-sparams {a wrdata file of four S-parameters reads back} -body {
     set path [write_file good.txt "[sp_row 1e9 {0.1 0.2} {3 -4} {0.01 0} {0.5 0.5}]\n[sp_row 2e9 {0 0} {1 0} {0 0} {0 0}]\n"]
     set rows [rf::read_sparams $path]
     list [llength $rows] [lindex $rows 0 2] [format %.4f [rf::db [lindex $rows 0 2]]]
-} -result {2 {3 -4} 13.9794}
+} -result {2 {3.0000000000e+00 -4.0000000000e+00} 13.9794}
 
 test read-sparams-missing {a missing file is an error} -body {
     rf::read_sparams [file join $scratch none.txt]
@@ -160,13 +201,13 @@ test read-sparams-nan {nan is no number} -body {
 } -returnCodes error -match glob -result {*is not a number}
 
 test read-sparams-columns {frequency columns that disagree are an error} -body {
-    rf::read_sparams [write_file columns.txt "1e9 0 0 1e9 1 0 2e9 0 0 1e9 0 0\n"]
+    rf::read_sparams [write_file columns.txt "[wrdata_line 1e9 0 0 1e9 1 0 2e9 0 0 1e9 0 0]\n"]
 } -returnCodes error -match glob -result {*frequency columns disagree*}
 
 test log-figures {name = value lines are read by pattern} -body {
-    set path [write_file log.txt "noise\nnf_db = 3.25\nother = 2\n  nf_extra = -1e-3\n"]
+    set path [write_file log.txt "noise\nnf_db = 3.25\nother = 2\n  nf_extra = -1.5E-05\n"]
     rf::log_figures $path nf_*
-} -result {nf_db 3.25 nf_extra -1e-3}
+} -result {nf_db 3.25 nf_extra -1.5E-05}
 
 test log-figures-garbled {a named value that is no number is an error} -body {
     rf::log_figures [write_file badlog.txt "nf_db = oops\n"] nf_*
@@ -175,5 +216,166 @@ test log-figures-garbled {a named value that is no number is an error} -body {
 test log-figures-missing {a missing log is an error} -body {
     rf::log_figures [file join $scratch nolog.txt] *
 } -returnCodes error -match glob -result {no log*}
+
+# number formats of wrdata
+
+test read-sparams-real {a line as ngspice writes it, negative values and a three-digit exponent included} -body {
+    set line " 2.4400000000e+09  1.0000000000e-01 -2.0000000000e-01  2.4400000000e+09 -5.0000000000e+00  0.0000000000e+00  2.4400000000e+09  1.0000000000e-300  0.0000000000e+00  2.4400000000e+09  5.0000000000e-01  5.0000000000e-01 "
+    set rows [rf::read_sparams [write_file real.txt $line\n]]
+    list [lindex $rows 0 2] [format %.4f [rf::db [lindex $rows 0 2]]]
+} -result {{-5.0000000000e+00 0.0000000000e+00} 13.9794}
+
+test read-sparams-cut {a last number cut short is an error, not 1.023} -body {
+    set good [sp_row 1e9 {0.5 0} {1 0} {0 0} {0 1.023}]
+    set cut [string range [sp_row 2e9 {0.5 0} {1 0} {0 0} {0 1.023}] 0 end-12]
+    rf::read_sparams [write_file cut.txt $good\n$cut]
+} -returnCodes error -result "[file join $scratch cut.txt] line 2: '1.023' is not a number"
+
+test read-sparams-hex {a hex number is an error} -body {
+    set line [string map {" 1.0000000000e+00 " " 0x1A "} [sp_row 1e9 {0.5 0} {1 0} {0 0} {0.2 0}]]
+    rf::read_sparams [write_file hex.txt $line\n]
+} -returnCodes error -match glob -result {*line 1: '0x1A' is not a number}
+
+test read-sparams-overflow {1e999 is an error, not Inf} -body {
+    set line [string map {" 1.0000000000e+00 " " 1.0000000000e+999 "} [sp_row 1e9 {0.5 0} {1 0} {0 0} {0.2 0}]]
+    rf::read_sparams [write_file overflow.txt $line\n]
+} -returnCodes error -match glob -result {*line 1: '1.0000000000e+999' is not finite}
+
+test read-sparams-short-digits {a number with fewer digits than ngspice writes is an error} -body {
+    rf::read_sparams [write_file digits.txt "[string map {1.0000000000e+09 1.00000000e+09} [sp_row 1e9 {0.5 0} {1 0} {0 0} {0.2 0}]]\n"]
+} -returnCodes error -match glob -result {*'1.00000000e+09' is not a number}
+
+test read-sparams-unparsed {a line that is no wrdata row is an error, a blank one too} -body {
+    set row [sp_row 1e9 {0.5 0} {1 0} {0 0} {0.2 0}]
+    set next [sp_row 2e9 {0.5 0} {1 0} {0 0} {0.2 0}]
+    list [catch {rf::read_sparams [write_file note.txt "$row\nWarning: singular matrix\n$next\n"]} first] $first \
+        [catch {rf::read_sparams [write_file blank.txt "$row\n\n$next\n"]} second] $second
+} -match glob -result {1 {*line 2: expected 12 numbers} 1 {*line 2: expected 12 numbers}}
+
+# the sweep against the deck's sp lin 991 0.1e9 10e9
+
+test sweep-whole {the deck's own sweep passes, and a last point 1e-8 off is within the slack} -body {
+    set rows [sweep_rows 991 0.1e9 10e9]
+    lset rows end 0 9.9999999e9
+    list [rf::check_sweep [sweep_rows 991 0.1e9 10e9] 991 0.1e9 10e9] [rf::check_sweep $rows 991 0.1e9 10e9]
+} -result {{} {}}
+
+test sweep-short {a sweep that ends at 6 GHz is an error} -body {
+    rf::check_sweep [sweep_rows 991 0.1e9 6e9] 991 0.1e9 10e9
+} -returnCodes error -result {sweep ends at 6000000000.0 Hz, not 10e9 Hz}
+
+test sweep-late-start {a sweep that starts at 0.2 GHz is an error} -body {
+    rf::check_sweep [sweep_rows 991 0.2e9 10e9] 991 0.1e9 10e9
+} -returnCodes error -result {sweep starts at 200000000.0 Hz, not 0.1e9 Hz}
+
+test sweep-few-points {one point too few, and one too many, are errors} -body {
+    list [catch {rf::check_sweep [sweep_rows 990 0.1e9 10e9] 991 0.1e9 10e9} fewer] $fewer \
+        [catch {rf::check_sweep [sweep_rows 992 0.1e9 10e9] 991 0.1e9 10e9} more] $more
+} -result {1 {sweep has 990 points, not 991} 1 {sweep has 992 points, not 991}}
+
+test sweep-last-off {a last point 1e-4 off is outside the slack} -body {
+    set rows [sweep_rows 991 0.1e9 10e9]
+    lset rows end 0 9.999e9
+    rf::check_sweep $rows 991 0.1e9 10e9
+} -returnCodes error -match glob -result {sweep ends at 9.999e9 Hz*}
+
+# waveforms against their stop time
+
+proc wave_file {name stop steps} {
+    set lines {}
+    for {set i 0} {$i <= $steps} {incr i} {
+        set t [expr {$stop * $i / $steps}]
+        lappend lines [wrdata_line $t [expr {sin(2 * acos(-1) * 1e9 * $t)}]]
+    }
+    write_file $name [join $lines \n]\n
+}
+
+test wave-reaches-stop {a waveform to its stop reads back whole} -body {
+    set samples [rf::read_wave [wave_file full.txt 1.14286E-08 12000] 1.14286E-08]
+    list [llength $samples] [lindex $samples end 0]
+} -result {12001 1.1428600000e-08}
+
+test wave-stops-early {a waveform one step short of its stop is an error} -body {
+    set lines [lrange [split [string trim [read_file [wave_file early.txt 1.14286E-08 12000]]] \n] 0 end-1]
+    rf::read_wave [write_file early.txt [join $lines \n]\n] 1.14286E-08
+} -returnCodes error -match glob -result {*early.txt ends at 1.1427647617e-08 s, short of the stop at 1.14286E-08 s}
+
+test wave-stops-half {a waveform that stops halfway is an error} -body {
+    rf::read_wave [wave_file half.txt 0.57143E-08 6000] 1.14286E-08
+} -returnCodes error -match glob -result {*half.txt ends at 5.7143000000e-09 s*}
+
+test wave-unparsed {a waveform with a third column is an error} -body {
+    rf::read_wave [write_file three.txt "[wrdata_line 0 0 0]\n[wrdata_line 1e-9 1 1]\n"] 1e-9
+} -returnCodes error -match glob -result {*three.txt line 1: expected 2 numbers}
+
+# echoed log lines
+
+test log-figures-real {echo lines as ngspice writes them, %G with a three-digit exponent} -body {
+    set path [write_file echo.log "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\ncentre_hz_00 = 5.25E+09\nstop_s_00 = 1.14286E-08\nstop_s_01 = 0.000629432\nstop_s_11 = -12\nstop_s_10 = 1E-150\n"]
+    rf::log_figures $path stop_s_*
+} -result {stop_s_00 1.14286E-08 stop_s_01 0.000629432 stop_s_11 -12 stop_s_10 1E-150}
+
+test log-figures-cut {an echoed value cut short is an error} -body {
+    rf::log_figures [write_file cutlog.txt "stop_s_00 = 1.14286E-0\n"] stop_s_*
+} -returnCodes error -match glob -result {*stop_s_00 = '1.14286E-0' is not a number}
+
+test log-figures-hex {a hex value is an error} -body {
+    rf::log_figures [write_file hexlog.txt "nf_db = 0x1A\n"] nf_*
+} -returnCodes error -match glob -result {*nf_db = '0x1A' is not a number}
+
+test log-figures-overflow {1E+999 is an error, not Inf} -body {
+    rf::log_figures [write_file inflog.txt "nf_db = 1E+999\n"] nf_*
+} -returnCodes error -match glob -result {*nf_db = '1E+999' is not finite}
+
+test log-figures-nan {ngspice's NAN and INF are errors} -body {
+    list [catch {rf::log_figures [write_file nanlog.txt "nf_db = NAN\n"] nf_*}] \
+        [catch {rf::log_figures [write_file inf2log.txt "nf_db = INF\n"] nf_*}]
+} -result {1 1}
+
+test log-figures-trailing {a matching line with words after the value is an error} -body {
+    rf::log_figures [write_file traillog.txt "nf_db = 3.25 at= 2e9\n"] nf_*
+} -returnCodes error -match glob -result {*is not a number}
+
+# print listings of the noise benches
+
+test listing-real {a listing as print writes it: spaces in names, a repeated part, nine decimals after a minus} -body {
+    set path [write_file listing.txt [join {
+        {inoise_total = 6.4137789074e-13}
+        {inoise_total_n.xdut.xcore.xinput.xrg.nr1 = 3.2003912613e-19}
+        {inoise_total_n.xdut.xcore.xinput.xrg.nr1_body 1/f noise = 7.8318668611e-32}
+        {inoise_total_n.xdut.xcore.xinput.xm1.nsg13_lv_nmos_flicker = 0.0000000000e+00}
+        {inoise_total_n.xdut.xcore.xinput.xm1.nsg13_lv_nmos_flicker = 9.8103210408e-31}
+        {onoise_total_rload = -2.500000000e-13}
+    } \n]\n]
+    set figures [rf::read_listing $path]
+    list [dict size $figures] [dict get $figures {inoise_total_n.xdut.xcore.xinput.xrg.nr1_body 1/f noise}] [dict get $figures onoise_total_rload]
+} -result {5 7.8318668611e-32 -2.500000000e-13}
+
+test listing-unparsed {a line that is no print line is an error, a blank one too} -body {
+    set good "inoise_total = 6.4137789074e-13\n"
+    list [catch {rf::read_listing [write_file listing1.txt "${good}Index   frequency\n"]} first] $first \
+        [catch {rf::read_listing [write_file listing2.txt "$good\n$good"]} second] $second
+} -match glob -result {1 {*line 2: not a 'name = value' line} 1 {*line 2: not a 'name = value' line}}
+
+test listing-cut {a last value cut short is an error} -body {
+    rf::read_listing [write_file listing3.txt "inoise_total = 6.4137789074e-13\ninoise_total_rload = 4.21611"]
+} -returnCodes error -match glob -result {*line 2: '4.21611' is not a number}
+
+test listing-hex {a hex value is an error} -body {
+    rf::read_listing [write_file listing4.txt "inoise_total = 0x1A\n"]
+} -returnCodes error -match glob -result {*'0x1A' is not a number}
+
+test listing-overflow {1e999 is an error, not Inf} -body {
+    rf::read_listing [write_file listing5.txt "inoise_total = 1.0000000000e+999\n"]
+} -returnCodes error -match glob -result {*'1.0000000000e+999' is not finite}
+
+test listing-nan {nan and inf as print writes them are errors} -body {
+    list [catch {rf::read_listing [write_file listing6.txt "inoise_total = nan\n"]}] \
+        [catch {rf::read_listing [write_file listing7.txt "inoise_total = inf\n"]}]
+} -result {1 1}
+
+test listing-missing {a missing listing is an error} -body {
+    rf::read_listing [file join $scratch nolisting.txt]
+} -returnCodes error -match glob -result {no listing*}
 
 cleanupTests

@@ -19,10 +19,37 @@ proc write_file {name text} {
     return $path
 }
 
+proc read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# one line as wrdata writes it
+proc wrdata_line {args} {
+    set line ""
+    foreach value $args {
+        append line [format "% .10e " $value]
+    }
+    return $line
+}
+
+# A sweep of an amplifier with S21 = 5 (13.98 dB) from start to stop,
+# S11 = 0.2, S12 = 0.01, S22 = -0.3
+proc write_sweep {name points start stop} {
+    set lines {}
+    for {set i 0} {$i < $points} {incr i} {
+        set f [expr {$start + $i * ($stop - $start) / ($points - 1)}]
+        lappend lines [wrdata_line $f 0.2 0 $f 5 0 $f 0.01 0 $f -0.3 0]
+    }
+    write_file $name [join $lines \n]\n
+}
+
 # sp_figures.tcl
 
 test sp-attenuator {a 6 dB attenuator with S11 = S22 = 0.1: S21 -6.02 dB, mu 0.99/0.374} -body {
-    run sp_figures.tcl [file join $cases sp_attenuator.txt] 2.44e9
+    run sp_figures.tcl [file join $cases sp_attenuator.txt] 4 0.1e9 10e9 2.44e9
 } -result {0 {s21_db = -6.0206
 s11_db = -20.0000
 s22_db = -20.0000
@@ -30,12 +57,12 @@ mu_min = 2.64706
 mu_low_freq = 2.64706}}
 
 test sp-zero-s11 {an exactly matched port has no dB value and fails} -body {
-    set line "1e8 0 0 1e8 0.5 0 1e8 0.5 0 1e8 0 0\n3e9 0 0 3e9 0.5 0 3e9 0.5 0 3e9 0 0\n"
-    lindex [run sp_figures.tcl [write_file matched.txt [subst -nocommands -novariables $line]] 2.44e9] 0
+    set line "[wrdata_line 1e8 0 0 1e8 0.5 0 1e8 0.5 0 1e8 0 0]\n[wrdata_line 3e9 0 0 3e9 0.5 0 3e9 0.5 0 3e9 0 0]\n"
+    lindex [run sp_figures.tcl [write_file matched.txt $line] 2 1e8 3e9 2.44e9] 0
 } -result 1
 
 test sp-bandpass {band-pass case: gain, match and a positive rejection} -body {
-    run sp_figures.tcl [file join $cases sp_bandpass.txt] 2.44e9 5.25e9
+    run sp_figures.tcl [file join $cases sp_bandpass.txt] 4 0.1e9 10e9 2.44e9 5.25e9
 } -result {0 {s21_db = 13.9794
 s11_db = -13.9794
 s22_db = -10.4576
@@ -44,16 +71,61 @@ mu_low_freq = *
 rejection_db = 20.0000}} -match glob
 
 test sp-missing {a missing sweep fails} -body {
-    lindex [run sp_figures.tcl [file join $scratch none.txt] 2.44e9] 0
+    lindex [run sp_figures.tcl [file join $scratch none.txt] 991 0.1e9 10e9 2.44e9] 0
 } -result 1
 
 test sp-garbled {a garbled sweep fails} -body {
-    lindex [run sp_figures.tcl [write_file garbled_sp.txt "1e9 0.1 zz\n"] 2.44e9] 0
+    lindex [run sp_figures.tcl [write_file garbled_sp.txt "1e9 0.1 zz\n"] 991 0.1e9 10e9 2.44e9] 0
 } -result 1
 
 test sp-usage {no arguments fail} -body {
     lindex [run sp_figures.tcl] 0
 } -result 1
+
+# sp_figures.tcl against the deck's sweep, sp lin 991 0.1e9 10e9
+
+test sp-whole-sweep {the deck's whole sweep passes with the amplifier's known figures} -body {
+    run sp_figures.tcl [write_sweep whole.txt 991 0.1e9 10e9] 991 0.1e9 10e9 2.44e9
+} -match glob -result {0 {s21_db = 13.9794
+s11_db = -13.9794
+s22_db = -10.4576
+mu_min = 2.92683
+mu_low_freq = 2.92683}}
+
+test sp-short-sweep {a sweep that ends at 6 GHz fails} -body {
+    run sp_figures.tcl [write_sweep short.txt 991 0.1e9 6e9] 991 0.1e9 10e9 2.44e9
+} -match glob -result {1 {sp_figures: sweep ends at 6.0000000000e+09 Hz, not 10e9 Hz*}}
+
+test sp-few-points {a sweep with one point too few fails} -body {
+    run sp_figures.tcl [write_sweep few.txt 990 0.1e9 10e9] 991 0.1e9 10e9 2.44e9
+} -match glob -result {1 {sp_figures: sweep has 990 points, not 991*}}
+
+test sp-cut-number {a sweep whose last number is cut short fails} -body {
+    set text [read_file [write_sweep cut.txt 991 0.1e9 10e9]]
+    run sp_figures.tcl [write_file cut.txt [string range $text 0 end-13]] 991 0.1e9 10e9 2.44e9
+} -match glob -result {1 {sp_figures: *cut.txt line 991: '0.000' is not a number*}}
+
+test sp-hex {a hex number in the sweep fails} -body {
+    set text [read_file [write_sweep hex.txt 991 0.1e9 10e9]]
+    run sp_figures.tcl [write_file hex.txt [string map {" 5.0000000000e+00 " " 0x5 "} $text]] 991 0.1e9 10e9 2.44e9
+} -match glob -result {1 {sp_figures: *hex.txt line 1: '0x5' is not a number*}}
+
+test sp-overflow {1e999 in the sweep fails} -body {
+    set text [read_file [write_sweep overflow.txt 991 0.1e9 10e9]]
+    set text [string map {" 1.0000000000e-02 " " 1.0000000000e+999 "} $text]
+    run sp_figures.tcl [write_file overflow.txt $text] 991 0.1e9 10e9 2.44e9
+} -match glob -result {1 {sp_figures: *overflow.txt line 1: '1.0000000000e+999' is not finite*}}
+
+test sp-unparsed {a line that is no wrdata row fails} -body {
+    set text [read_file [write_sweep unparsed.txt 991 0.1e9 10e9]]
+    run sp_figures.tcl [write_file unparsed.txt "$text\n"] 991 0.1e9 10e9 2.44e9
+} -match glob -result {1 {sp_figures: *unparsed.txt line 992: expected 12 numbers*}}
+
+test sp-bad-arguments {a hex point count, an infinite centre and a fractional count fail} -body {
+    set path [write_sweep arguments.txt 991 0.1e9 10e9]
+    list [run sp_figures.tcl $path 0x3DF 0.1e9 10e9 2.44e9] [run sp_figures.tcl $path 991 0.1e9 10e9 1e999] \
+        [run sp_figures.tcl $path 991.5 0.1e9 10e9 2.44e9]
+} -match glob -result {{1 {sp_figures: '0x3DF' is not a number*}} {1 {sp_figures: '1e999' is not finite*}} {1 {sp_figures: point count '991.5'*}}}
 
 # worst_of.tcl
 
@@ -83,15 +155,30 @@ test worst-garbled {a garbled value fails} -body {
     lindex [run worst_of.tcl $log supply_mw max supply_mw] 0
 } -result 1
 
+test worst-overflow {1E+999 fails, not dropped from a min, first or last} -body {
+    set a [write_file inf1.log "g_00 = 1E+999\ng_01 = 15\ng_11 = 16\ng_10 = 14\n"]
+    set b [write_file inf2.log "g_00 = 15\ng_01 = 16\ng_11 = 14\ng_10 = 1E+999\n"]
+    list [run worst_of.tcl $a g min g_min] [run worst_of.tcl $b g min g_min]
+} -match glob -result {{1 {worst_of: *g_00 = '1E+999' is not finite*}} {1 {worst_of: *g_10 = '1E+999' is not finite*}}}
+
+test worst-hex {a hex value fails} -body {
+    set log [write_file hex.log "supply_mw_00 = 9.1\nsupply_mw_01 = 0x1A\nsupply_mw_11 = 11.2\nsupply_mw_10 = 9.0\n"]
+    run worst_of.tcl $log supply_mw max supply_mw
+} -match glob -result {1 {worst_of: *supply_mw_01 = '0x1A' is not a number*}}
+
+test worst-cut {a last value cut short fails} -body {
+    set log [write_file cut.log "supply_mw_00 = 9.1\nsupply_mw_01 = 11.4\nsupply_mw_11 = 11.2\nsupply_mw_10 = 1.12E"]
+    run worst_of.tcl $log supply_mw max supply_mw
+} -match glob -result {1 {worst_of: *supply_mw_10 = '1.12E' is not a number*}}
+
 # function_figures.tcl: a tone of known gain in each code
 
-proc write_wave {name amplitude frequency} {
+# 30 cycles at 37 steps a cycle, ending on the stop time as echoed (six digits)
+proc write_wave {name amplitude frequency stop} {
     set lines {}
-    set period [expr {1.0 / $frequency}]
-    set step [expr {$period / 37.0}]
     for {set i 0} {$i <= 37 * 30} {incr i} {
-        set t [expr {$i * $step}]
-        lappend lines [format "%.12e %.9e" $t [expr {$amplitude * sin(2 * acos(-1) * $frequency * $t)}]]
+        set t [expr {$stop * $i / (37 * 30)}]
+        lappend lines [wrdata_line $t [expr {$amplitude * sin(2 * acos(-1) * $frequency * $t)}]]
     }
     write_file $name [join $lines \n]\n
 }
@@ -100,10 +187,12 @@ proc function_case {folder gains} {
     file mkdir [file join $::scratch $folder]
     set log ""
     foreach code {00 01 11 10} frequency {5.25e9 3.5e9 2.44e9 5.25e9} gain $gains {
-        write_wave $folder/source_$code.txt 0.02 $frequency
+        set stop [format %G [expr {30 / $frequency}]]
+        write_wave $folder/source_$code.txt 0.02 $frequency $stop
         # S21 = 2 out / emf
-        write_wave $folder/out_$code.txt [expr {0.01 * 10 ** ($gain / 20.0)}] $frequency
-        append log "centre_hz_$code = $frequency\nsink_vds_min_$code = 0.3$code\noff_switch_v_$code = 1.1$code\n"
+        write_wave $folder/out_$code.txt [expr {0.01 * 10 ** ($gain / 20.0)}] $frequency $stop
+        append log "centre_hz_$code = [format %G $frequency]\nstop_s_$code = $stop\n"
+        append log "sink_vds_min_$code = 0.3$code\noff_switch_v_$code = 1.1$code\ndevice_v_$code = 1.4$code\n"
     }
     write_file $folder/run.log $log
     return [file join $::scratch $folder]
@@ -117,11 +206,26 @@ gain_db_11 = 17.0000
 gain_db_10 = 18.5000
 gain_min_db = 12.5000
 sink_vds_min_v = 0.3000
-off_switch_v_max = 1.1110}}
+off_switch_v_max = 1.1110
+device_v_max = 1.4110}}
 
 test function-gains-last {the lowest gain in the last code} -body {
     lindex [split [lindex [run function_figures.tcl [function_case f2 {18 19 17 9.5}]] 1] \n] 4
 } -result {gain_min_db = 9.5000}
+
+test function-device-first {the highest device voltage in the first code} -body {
+    set folder [function_case f5 {18 19 17 9.5}]
+    set log [read [set handle [open [file join $folder run.log]]]][close $handle]
+    write_file f5/run.log [string map {"device_v_00 = 1.400" "device_v_00 = 1.59"} $log]
+    lindex [split [lindex [run function_figures.tcl $folder] 1] \n] end
+} -result {device_v_max = 1.5900}
+
+test function-device-missing {a log without one code's device voltage fails} -body {
+    set folder [function_case f6 {18 19 17 9.5}]
+    set log [read [set handle [open [file join $folder run.log]]]][close $handle]
+    write_file f6/run.log [string map {"device_v_01 = 1.401\n" ""} $log]
+    lindex [run function_figures.tcl $folder] 0
+} -result 1
 
 test function-missing-wave {a missing waveform fails} -body {
     set folder [function_case f3 {18 19 17 9.5}]
@@ -131,9 +235,30 @@ test function-missing-wave {a missing waveform fails} -body {
 
 test function-missing-centre {a log without a code's centre fails} -body {
     set folder [function_case f4 {18 19 17 9.5}]
-    write_file f4/run.log "centre_hz_00 = 5.25e9\n"
+    write_file f4/run.log "centre_hz_00 = 5.25E+09\n"
     lindex [run function_figures.tcl $folder] 0
 } -result 1
+
+test function-stops-early {a waveform one step short of its stop fails} -body {
+    set folder [function_case f5 {18 19 17 9.5}]
+    set lines [lrange [split [string trim [read_file [file join $folder out_11.txt]]] \n] 0 end-1]
+    write_file f5/out_11.txt [join $lines \n]\n
+    run function_figures.tcl $folder
+} -match glob -result {1 {function_figures: *out_11.txt ends at 1.2284023333e-08 s, short of the stop at 1.22951E-08 s*}}
+
+test function-missing-stop {a log without a code's stop time fails} -body {
+    set folder [function_case f6 {18 19 17 9.5}]
+    set log [read_file [file join $folder run.log]]
+    write_file f6/run.log [regsub {stop_s_01 = [^\n]*\n} $log ""]
+    run function_figures.tcl $folder
+} -match glob -result {1 {function_figures: *run.log has no stop_s_01*}}
+
+test function-garbled-stop {a stop time cut short fails} -body {
+    set folder [function_case f7 {18 19 17 9.5}]
+    set log [read_file [file join $folder run.log]]
+    write_file f7/run.log [string map {"stop_s_10 = 5.71429E-09" "stop_s_10 = 5.71429E-0"} $log]
+    run function_figures.tcl $folder
+} -match glob -result {1 {function_figures: *stop_s_10 = '5.71429E-0' is not a number*}}
 
 # noise_top.tcl
 
@@ -143,7 +268,43 @@ test noise-top-order {contributors by share, parts and the total left out} -body
 contributor r.xdut.xlg.rs 25.0%}}
 
 test noise-top-no-total {a file without the total fails} -body {
-    lindex [run noise_top.tcl [write_file nototal.txt "inoise_total_r1 = 1e-12\n"]] 0
+    lindex [run noise_top.tcl [write_file nototal.txt "inoise_total_r1 = 1.0000000000e-12\n"]] 0
+} -result 1
+
+test noise-top-real {a listing with the shapes of a real one: shares known, parts, onoise and repeats left out} -body {
+    run noise_top.tcl [file join $cases noise_listing.txt]
+} -result {0 {contributor n.xdut.xcore.xinput.xrg.nr1 40.0%
+contributor n.xdut.xcore.xinput.xm1.nsg13_lv_nmos 30.0%
+contributor r.xdut.xlg.rs 20.0%
+contributor rload 10.0%}}
+
+test noise-top-unparsed {a line that is no print line fails} -body {
+    set text [read_file [file join $cases noise_listing.txt]]
+    run noise_top.tcl [write_file unparsed_noise.txt "${text}inoise_total_rref 2.0000000000e-14\n"]
+} -match glob -result {1 {noise_top: *line 12: not a 'name = value' line*}}
+
+test noise-top-cut {a listing whose last value is cut short fails} -body {
+    set text [read_file [file join $cases noise_listing.txt]]
+    run noise_top.tcl [write_file cut_noise.txt [string range $text 0 end-5]]
+} -match glob -result {1 {noise_top: *line 11: '*' is not a number*}}
+
+test noise-top-overflow {a contributor of 1e999 fails} -body {
+    set text "inoise_total = 4.0000000000e-12\ninoise_total_rload = 1.0000000000e+999\n"
+    run noise_top.tcl [write_file inf_noise.txt $text]
+} -match glob -result {1 {noise_top: *'1.0000000000e+999' is not finite*}}
+
+test noise-top-hex {a hex contributor fails} -body {
+    set text "inoise_total = 4.0000000000e-12\ninoise_total_rload = 0x1A\n"
+    run noise_top.tcl [write_file hex_noise.txt $text]
+} -match glob -result {1 {noise_top: *'0x1A' is not a number*}}
+
+test noise-top-nan {a nan contributor fails} -body {
+    set text "inoise_total = 4.0000000000e-12\ninoise_total_rload = nan\n"
+    run noise_top.tcl [write_file nan_noise.txt $text]
+} -match glob -result {1 {noise_top: *'nan' is not a number*}}
+
+test noise-top-count {a hex count fails} -body {
+    lindex [run noise_top.tcl [file join $cases noise_listing.txt] 0x2] 0
 } -result 1
 
 cleanupTests
