@@ -1,12 +1,24 @@
-* Chotune bench harness: supply, bias current and band pins
+* Chotune bench harness: board supply, package, bias current and band pins
 * b0 and b1 set the pin code (0 or 1); vdd comes from the corner.
+.param lsupply=1n lvss=0.2n
 
+* board supply, decoupled off chip
 vsupply supply 0 {vdd}
-rsupply supply vdd 0.5
+rregulator supply regulator_out 0.2
+lregulator regulator_out board_vdd 10n
+cboard board_vdd board_esl 100n
+lboard board_esl board_esr 0.5n
+rboard board_esr 0 0.05
+
+* package: vdd bond wire, and several vss downbonds in parallel
+lbond_vdd board_vdd bond_vdd {lsupply}
+rbond_vdd bond_vdd vdd 0.1
+lbond_vss vss bond_vss {lvss}
+rbond_vss bond_vss 0 0.05
 
 * 100 uA bench reference with its 1 Mohm output resistance
-iref supply ibias 100u
-rref supply ibias 1meg
+iref board_vdd ibias 100u
+rref board_vdd ibias 1meg
 
 vband0 band0_drive 0 {b0*vdd}
 rband0 band0_drive band0 1k

@@ -7,8 +7,10 @@
 * because ngspice's resistor temp parameter acts as an offset.
 vin source 0 dc 0 ac 1
 rsource source rf_in 50 noisy=0
+* The load's own noise is counted, which reads NF 0.06 to 0.14 dB above the
+* standard definition.
 rload rf_out 0 50
-xdut rf_in rf_out band0 band1 ibias vdd 0 chotune
+xdut rf_in rf_out band0 band1 ibias vdd vss chotune
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@
 
 rsource rf_in 0 50
 rload rf_out 0 50
-xdut rf_in rf_out band0 band1 ibias vdd 0 chotune
+xdut rf_in rf_out band0 band1 ibias vdd vss chotune
 
 .control
 set num_threads=1
@@ -27,12 +27,18 @@ foreach code 00 01 11 10
     alterparam b0=0
   end
   reset
+  save vsupply#branch supply @l.xdut.xls.lcoil[i]
   tran 0.1n 60n
 
   * the rail's power, the 100 uA reference included
   let power = -i(vsupply) * v(supply) * 1000
   meas tran supply_mw avg power from=30n to=60n
   echo "supply_mw_$code = $&supply_mw"
+
+  * input stage current, through Ls: M1, and M2 where the aux path is on
+  meas tran input_a avg @l.xdut.xls.lcoil[i] from=30n to=60n
+  let input_ma = input_a * 1000
+  echo "input_ma_$code = $&input_ma"
   destroy all
 end
 .endc
