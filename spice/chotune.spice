@@ -6,8 +6,8 @@
 xcore rf_in lg_b src tank rf_out band0 band1 ibias vdd vss chotune_core
 
 xlg rf_in lg_b coil l=2.85n
-xls src vss coil l=0.8n
-xld vdd tank coil l=2n
+xls src vss coil l=0.45n
+xld vdd tank coil l=1.5n
 
 * the bondpad model carries no capacitance
 cpad_in rf_in vss 80f

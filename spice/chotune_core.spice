@@ -7,10 +7,4 @@ xgate rf_in lg_b en_low en_low_b vss gate_switch
 xinput lg_b src tank vbias en_mid en_mid_b vdd vss input_stage
 xbank tank en_mid en_mid_b en_low en_low_b vdd vss tank_bank
 xbuffer tank rf_out vsink vdd vss output_buffer
-
-* estimated routing between cells, until the core is drawn
-cw_lg_b lg_b vss 10f
-cw_tank tank vss 15f
-cw_rf_in rf_in vss 10f
-cw_rf_out rf_out vss 10f
 .ends chotune_core

@@ -74,7 +74,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 130 0 1 {name=l25 lab=en_mid_b}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l26 lab=band0}
+C {devices/lab_pin.sym} 180 100 0 0 {name=l26 lab=en_mid}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l28 lab=vdd}
 T {line driver, 0.5 to 0.7 kohm up} 160 150 0 0 0.2 0.2 {}
@@ -87,7 +87,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 70 0 1 {name=l29 lab=en_mid_b}
-C {devices/lab_pin.sym} 580 100 0 0 {name=l30 lab=band0}
+C {devices/lab_pin.sym} 580 100 0 0 {name=l30 lab=en_mid}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l32 lab=vss}
 T {line driver, about 0.5 kohm down} 560 150 0 0 0.2 0.2 {}
@@ -119,20 +119,20 @@ C {devices/lab_pin.sym} 1420 100 0 1 {name=l40 lab=vss}
 T {internal, half the pmos width} 1360 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 320 0 0 {name=MPNA
 l=0.13u
-w=2u
+w=4u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 350 0 1 {name=l41 lab=low_nand}
-C {devices/lab_pin.sym} 180 320 0 0 {name=l42 lab=band0}
+C {devices/lab_pin.sym} 180 320 0 0 {name=l42 lab=en_mid}
 C {devices/lab_pin.sym} 220 290 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 220 320 0 1 {name=l44 lab=vdd}
 T {NAND2 pull-up} 160 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 320 0 0 {name=MPNB
 l=0.13u
-w=2u
+w=4u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -144,21 +144,21 @@ C {devices/lab_pin.sym} 620 290 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 620 320 0 1 {name=l48 lab=vdd}
 T {NAND2 pull-up} 560 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 320 0 0 {name=MNNA
-l=0.13u
-w=2u
+l=1u
+w=1u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 290 0 1 {name=l49 lab=low_nand}
-C {devices/lab_pin.sym} 980 320 0 0 {name=l50 lab=band0}
+C {devices/lab_pin.sym} 980 320 0 0 {name=l50 lab=en_mid}
 C {devices/lab_pin.sym} 1020 350 0 1 {name=l51 lab=nand_stack}
 C {devices/lab_pin.sym} 1020 320 0 1 {name=l52 lab=vss}
 T {NAND2 stack, 2x width for two in series} 960 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 320 0 0 {name=MNNB
-l=0.13u
-w=2u
+l=1u
+w=1u
 ng=2
 m=1
 model=sg13_lv_nmos

@@ -51,17 +51,17 @@ C {devices/lab_pin.sym} 1140 -120 0 1 {name=l17 lab=vdd}
 T {pmos diode at 12.5 uA, 2 fingers of 5u/2u} 1080 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -120 0 0 {name=MP1
 l=2u
-w=380u
-ng=76
+w=390u
+ng=78
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1600 -90 0 1 {name=l18 lab=vbias_raw}
+C {devices/lab_pin.sym} 1600 -90 0 1 {name=l18 lab=cas_top}
 C {devices/lab_pin.sym} 1560 -120 0 0 {name=l19 lab=pgate}
 C {devices/lab_pin.sym} 1600 -150 0 1 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} 1600 -120 0 1 {name=l21 lab=vdd}
-T {38x MP0: 475 uA, 6 replica fingers for 64 of M1 at 5.07 mA} 1540 -70 0 0 0.2 0.2 {}
+T {39x MP0: 487.5 uA, 475 uA of it into 6 replica fingers for 64 of M1} 1540 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MN0
 l=6u
 w=48u
@@ -90,17 +90,17 @@ C {devices/lab_pin.sym} 680 100 0 1 {name=l29 lab=vss}
 T {one unit: 12.5 uA into MP0} 620 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 100 0 0 {name=MP2
 l=2u
-w=80u
-ng=16
+w=90u
+ng=18
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 130 0 1 {name=l30 lab=vsink_raw}
+C {devices/lab_pin.sym} 1140 130 0 1 {name=l30 lab=sink_top}
 C {devices/lab_pin.sym} 1100 100 0 0 {name=l31 lab=pgate}
 C {devices/lab_pin.sym} 1140 70 0 1 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} 1140 100 0 1 {name=l33 lab=vdd}
-T {8x MP0: 100 uA into the Msnk replica} 1080 150 0 0 0.2 0.2 {}
+T {9x MP0: 112.5 uA, 100 uA of it into the Msnk replica} 1080 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 100 0 0 {name=MC
 l=0.13u
 w=15u
@@ -109,7 +109,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1600 70 0 1 {name=l34 lab=vbias_raw}
+C {devices/lab_pin.sym} 1600 70 0 1 {name=l34 lab=cas_top}
 C {devices/lab_pin.sym} 1560 100 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 1600 130 0 1 {name=l36 lab=replica_mid}
 C {devices/lab_pin.sym} 1600 100 0 1 {name=l37 lab=vss}
@@ -166,18 +166,19 @@ C {devices/lab_pin.sym} 1560 320 0 0 {name=l51 lab=vsink_raw}
 C {devices/lab_pin.sym} 1600 350 0 1 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 1600 320 0 1 {name=l53 lab=vss}
 T {Msnk replica, 2 fingers at 50 uA each} 1540 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 540 0 0 {name=RS
-w=1e-6
-l=7.5e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 540 0 0 {name=MSFR
+l=0.13u
+w=4u
+ng=2
 m=1
+model=sg13_lv_nmos
+spiceprefix=X
 }
-C {devices/lab_pin.sym} 200 510 0 1 {name=l54 lab=vsink_raw}
-C {devices/lab_pin.sym} 200 570 0 1 {name=l55 lab=sink_drain}
-T {2 kohm: MS sits at VDS 0.37 V like Msnk} 160 590 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 510 0 1 {name=l54 lab=sink_top}
+C {devices/lab_pin.sym} 180 540 0 0 {name=l55 lab=vdd}
+C {devices/lab_pin.sym} 220 570 0 1 {name=l55b lab=sink_drain}
+C {devices/lab_pin.sym} 220 540 0 1 {name=l55c lab=vss}
+T {Msf replica, gate at vdd: Msnk VDS copied} 160 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 660 540 0 0 {name=RB
 w=0.5e-6
 l=96e-6
@@ -222,23 +223,167 @@ spiceprefix=X
 C {devices/lab_pin.sym} 200 730 0 1 {name=l62 lab=vsink}
 C {devices/lab_pin.sym} 200 790 0 1 {name=l63 lab=vss}
 T {2 pF: 1.6 MHz with RK} 160 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 660 760 0 0 {name=CD1
+C {sg13g2_pr/cap_cmim.sym} 200 1000 0 0 {name=CDB1
 model=cap_cmim
-w=70e-6
-l=70e-6
+w=75e-6
+l=75e-6
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 660 730 0 1 {name=l64 lab=vdd}
-C {devices/lab_pin.sym} 660 790 0 1 {name=l65 lab=vss}
-T {supply decoupling, 7.4 pF} 620 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1120 760 0 0 {name=CD2
+C {devices/lab_pin.sym} 200 970 0 1 {name=l201 lab=vdd}
+C {devices/lab_pin.sym} 200 1030 0 1 {name=l202 lab=damp1}
+T {damped supply decoupling, 8.4 pF} 160 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 1250 0 0 {name=RDB1
+w=20e-6
+l=0.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 200 1220 0 1 {name=l203 lab=damp1}
+C {devices/lab_pin.sym} 200 1280 0 1 {name=l204 lab=vss}
+T {10 ohm, four in parallel damp the bond wire resonance} 160 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 660 1000 0 0 {name=CDB2
 model=cap_cmim
-w=70e-6
-l=70e-6
+w=75e-6
+l=75e-6
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 730 0 1 {name=l66 lab=vdd}
-C {devices/lab_pin.sym} 1120 790 0 1 {name=l67 lab=vss}
-T {supply decoupling, 7.4 pF} 1080 810 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 660 970 0 1 {name=l205 lab=vdd}
+C {devices/lab_pin.sym} 660 1030 0 1 {name=l206 lab=damp2}
+T {damped supply decoupling, 8.4 pF} 620 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 660 1250 0 0 {name=RDB2
+w=20e-6
+l=0.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 660 1220 0 1 {name=l207 lab=damp2}
+C {devices/lab_pin.sym} 660 1280 0 1 {name=l208 lab=vss}
+T {10 ohm, four in parallel damp the bond wire resonance} 620 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1120 1000 0 0 {name=CDB3
+model=cap_cmim
+w=75e-6
+l=75e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 970 0 1 {name=l209 lab=vdd}
+C {devices/lab_pin.sym} 1120 1030 0 1 {name=l210 lab=damp3}
+T {damped supply decoupling, 8.4 pF} 1080 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1120 1250 0 0 {name=RDB3
+w=20e-6
+l=0.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1120 1220 0 1 {name=l211 lab=damp3}
+C {devices/lab_pin.sym} 1120 1280 0 1 {name=l212 lab=vss}
+T {10 ohm, four in parallel damp the bond wire resonance} 1080 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1580 1000 0 0 {name=CDB4
+model=cap_cmim
+w=75e-6
+l=75e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 970 0 1 {name=l213 lab=vdd}
+C {devices/lab_pin.sym} 1580 1030 0 1 {name=l214 lab=damp4}
+T {damped supply decoupling, 8.4 pF} 1540 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1580 1250 0 0 {name=RDB4
+w=20e-6
+l=0.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1580 1220 0 1 {name=l215 lab=damp4}
+C {devices/lab_pin.sym} 1580 1280 0 1 {name=l216 lab=vss}
+T {10 ohm, four in parallel damp the bond wire resonance} 1540 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 -120 0 0 {name=MN2C
+l=1u
+w=32u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2060 -150 0 1 {name=l301 lab=vbias_raw}
+C {devices/lab_pin.sym} 2020 -120 0 0 {name=l302 lab=ibias}
+C {devices/lab_pin.sym} 2060 -90 0 1 {name=l303 lab=shift1_tap}
+C {devices/lab_pin.sym} 2060 -120 0 1 {name=l304 lab=vss}
+T {self-cascode, one unit} 2000 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 100 0 0 {name=MN2
+l=6u
+w=6u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2060 70 0 1 {name=l305 lab=shift1_tap}
+C {devices/lab_pin.sym} 2020 100 0 0 {name=l306 lab=ibias}
+C {devices/lab_pin.sym} 2060 130 0 1 {name=l307 lab=vss}
+C {devices/lab_pin.sym} 2060 100 0 1 {name=l308 lab=vss}
+T {one unit: 12.5 uA through RLS1} 2000 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2040 320 0 0 {name=RLS1
+w=0.5e-6
+l=14e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 2040 290 0 1 {name=l309 lab=cas_top}
+C {devices/lab_pin.sym} 2040 350 0 1 {name=l310 lab=vbias_raw}
+T {level shift, gives MC its VDS} 2000 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -120 0 0 {name=MN3C
+l=1u
+w=32u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 -150 0 1 {name=l311 lab=vsink_raw}
+C {devices/lab_pin.sym} 2480 -120 0 0 {name=l312 lab=ibias}
+C {devices/lab_pin.sym} 2520 -90 0 1 {name=l313 lab=shift2_tap}
+C {devices/lab_pin.sym} 2520 -120 0 1 {name=l314 lab=vss}
+T {self-cascode, one unit} 2460 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 100 0 0 {name=MN3
+l=6u
+w=6u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 70 0 1 {name=l315 lab=shift2_tap}
+C {devices/lab_pin.sym} 2480 100 0 0 {name=l316 lab=ibias}
+C {devices/lab_pin.sym} 2520 130 0 1 {name=l317 lab=vss}
+C {devices/lab_pin.sym} 2520 100 0 1 {name=l318 lab=vss}
+T {one unit: 12.5 uA through RLS2} 2460 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2500 320 0 0 {name=RLS2
+w=0.5e-6
+l=14e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 2500 290 0 1 {name=l319 lab=sink_top}
+C {devices/lab_pin.sym} 2500 350 0 1 {name=l320 lab=vsink_raw}
+T {level shift, gives MSFR its VDS} 2460 370 0 0 0.2 0.2 {}

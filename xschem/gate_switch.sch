@@ -6,13 +6,13 @@ S {}
 E {}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C1
 model=cap_cmim
-w=19.0e-6
-l=19.0e-6
+w=17.0e-6
+l=17.0e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -330 0 0 {name=l1 lab=rf_in}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=l2 lab=sw}
-T {544 fF across Lg with MS2 on. Centred near 2.6 GHz at tt, because the coil and switch loss grow as k squared} 40 -370 0 0 0.2 0.2 {}
+T {0.43 pF across Lg with MS2 on. Small, because the coil and switch loss grow as k squared} 40 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=MS2
 l=0.13u
 w=130u
@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 0 -30 0 0 {name=l3 lab=sw}
 C {devices/lab_pin.sym} -40 0 0 0 {name=l4 lab=ms2_g}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l5 lab=lg_b}
 C {devices/lab_pin.sym} 0 0 0 0 {name=l6 lab=vss}
-T {7.0 ohm at ss_hot, leaves 19 fF across Lg when off} 40 -70 0 0 0.2 0.2 {}
+T {7.7 ohm at ss_hot as drawn, leaves 46 fF across Lg when off} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=Rs2
 w=0.5e-6
 l=45e-6
@@ -68,3 +68,15 @@ C {devices/ipin.sym} -500 -260 0 0 {name=p3 lab=en_low}
 C {devices/ipin.sym} -500 -240 0 0 {name=p4 lab=en_low_b}
 C {devices/iopin.sym} -500 -220 0 0 {name=p5 lab=vss}
 T {Chotune gate coil switch} -500 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 2000 -300 0 0 {name=Rl2
+w=0.5e-6
+l=45e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 2000 -330 0 1 {name=l101 lab=sw}
+C {devices/lab_pin.sym} 2000 -270 0 1 {name=l102 lab=vss}
+T {with Rh2 holds an off switch node at vdd/2} 1960 -250 0 0 0.2 0.2 {}

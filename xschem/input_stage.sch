@@ -58,13 +58,13 @@ C {devices/lab_pin.sym} 1020 300 0 0 {name=l16 lab=vss}
 T {aux switch, 6.2 ohm at ss_hot. A wider one adds off capacitance at g1} 1060 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=Caux
 model=cap_cmim
-w=20.2e-6
-l=20.2e-6
+w=12.0e-6
+l=12.0e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -330 0 0 {name=l17 lab=g1}
 C {devices/lab_pin.sym} 1000 -270 0 0 {name=l18 lab=aux_s}
-T {615 fF, with M2 raises C_in by 2.36 at tt, 3.5 GHz match centred at tt} 1040 -370 0 0 0.2 0.2 {}
+T {0.22 pF, 3.5 GHz match centred on the extracted LNA} 1040 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=Rs1
 w=0.5e-6
 l=45e-6
@@ -88,7 +88,7 @@ m=1
 }
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l21 lab=aux_s}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l22 lab=en_mid_b}
-T {holds aux_s at vdd while the aux path is off} 2040 -70 0 0 0.2 0.2 {}
+T {with RL1 holds aux_s at vdd/2 while the aux path is off} 2040 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -1000 0 0 0 {name=Cdc
 model=cap_cmim
 w=57.7e-6
@@ -110,24 +110,6 @@ m=1
 C {devices/lab_pin.sym} -1000 270 0 0 {name=l25 lab=g1}
 C {devices/lab_pin.sym} -1000 330 0 0 {name=l26 lab=vbias}
 T {47 kohm bias feed, under 0.4 % of the output noise} -960 230 0 0 0.2 0.2 {}
-C {devices/capa.sym} -2000 0 0 0 {name=Cw_g1
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -2000 -30 0 0 {name=l27 lab=g1}
-C {devices/lab_pin.sym} -2000 30 0 0 {name=l28 lab=vss}
-T {estimated wire load} -1960 -70 0 0 0.2 0.2 {}
-T {gate wiring of M1, M2, Caux and Cdc} -1960 -50 0 0 0.2 0.2 {}
-C {devices/capa.sym} -2000 300 0 0 {name=Cw_lgb
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -2000 270 0 0 {name=l29 lab=lg_b}
-C {devices/lab_pin.sym} -2000 330 0 0 {name=l30 lab=vss}
-T {estimated wire load} -1960 230 0 0 0.2 0.2 {}
-T {bottom plate of Cdc} -1960 250 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -2400 -300 0 0 {name=p1 lab=lg_b}
 C {devices/iopin.sym} -2400 -280 0 0 {name=p2 lab=src}
 C {devices/iopin.sym} -2400 -260 0 0 {name=p3 lab=tank}
@@ -137,3 +119,25 @@ C {devices/ipin.sym} -2400 -200 0 0 {name=p6 lab=en_mid_b}
 C {devices/iopin.sym} -2400 -180 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -2400 -160 0 0 {name=p8 lab=vss}
 T {Chotune input stage with switched aux path} -2400 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 3000 0 0 0 {name=RL1
+w=0.5e-6
+l=45e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 3000 -30 0 1 {name=l101 lab=aux_s}
+C {devices/lab_pin.sym} 3000 30 0 1 {name=l102 lab=vss}
+T {with Rh1 holds an off aux_s at vdd/2} 2960 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 300 0 0 {name=CDI
+model=cap_cmim
+w=75e-6
+l=75e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3000 270 0 1 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} 3000 330 0 1 {name=l104 lab=vss}
+T {supply decoupling at the cascode gate, 8.4 pF} 2960 350 0 0 0.2 0.2 {}

@@ -11,18 +11,17 @@ C {devices/ipin.sym} -400 -240 0 0 {name=p4 lab=en_low}
 C {devices/ipin.sym} -400 -220 0 0 {name=p5 lab=en_low_b}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -180 0 0 {name=p7 lab=vss}
-T {vdd is not used inside the bank} -400 -360 0 0 0.25 0.25 {}
 T {C2 branch, on in 3.5 and 2.4 GHz modes} 0 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C2
 model=cap_cmim
-w=21.0e-6
-l=21.0e-6
+w=23.7e-6
+l=23.7e-6
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 -330 0 0 {name=l1 lab=tank}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=l2 lab=mid}
-T {0.66 pF, tunes 5.25 GHz down to 3.5 GHz} 50 -320 0 0 0.2 0.2 {}
+T {0.84 pF, puts the 1.5 nH tank at 3.5 GHz on the extracted LNA} 50 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MS3
 l=0.13u
 w=160u
@@ -35,7 +34,7 @@ C {devices/lab_pin.sym} 20 -180 0 1 {name=l3 lab=mid}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l4 lab=mid_g}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l5 lab=vss}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l6 lab=vss}
-T {Ron 6 ohm at ss_hot keeps bank Q above 9} 130 -170 0 0 0.2 0.2 {}
+T {Ron 6 ohm at ss_hot, with MS4 holds bank Q above 9} 130 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RG3
 w=0.5e-6
 l=40e-6
@@ -75,18 +74,18 @@ so the tank swing keeps VDS below 1.5 V} 50 280 0 0 0.2 0.2 {}
 T {C3 branch, on in 2.4 GHz mode only} 600 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=C3
 model=cap_cmim
-w=27.9e-6
-l=27.9e-6
+w=32.0e-6
+l=32.0e-6
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 600 -330 0 0 {name=l13 lab=tank}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=l14 lab=low}
-T {1.17 pF, tunes 3.5 GHz down to 2.44 GHz} 650 -320 0 0 0.2 0.2 {}
+T {1.54 pF, with C2 puts the tank at 2.44 GHz} 650 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 0 0 {name=MS4
 l=0.13u
-w=200u
-ng=100
+w=240u
+ng=120
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -95,7 +94,7 @@ C {devices/lab_pin.sym} 620 -180 0 1 {name=l15 lab=low}
 C {devices/lab_pin.sym} 580 -150 0 0 {name=l16 lab=low_g}
 C {devices/lab_pin.sym} 620 -120 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 620 -150 0 1 {name=l18 lab=vss}
-T {Ron 5 ohm at ss_hot, branch Q 11 at 2.44 GHz} 730 -170 0 0 0.2 0.2 {}
+T {Ron 4.2 ohm at ss_hot: bank Q above 9 with the 1.54 pF C3} 730 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RG4
 w=0.5e-6
 l=40e-6
@@ -154,7 +153,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1200 -180 0 0 {name=l27 lab=dq_r}
 C {devices/lab_pin.sym} 1200 -120 0 0 {name=l28 lab=dq}
-T {0.18 pF, small so the 5.2 GHz tank stays high} 1250 -170 0 0 0.2 0.2 {}
+T {0.18 pF, with RQ de-Qs the 5.2 GHz tank,
+so mu stays above 1 at ff_cold} 1250 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MS5
 l=0.13u
 w=100u
@@ -203,10 +203,13 @@ m=1
 C {devices/lab_pin.sym} 1200 420 0 0 {name=l37 lab=dq}
 C {devices/lab_pin.sym} 1200 480 0 0 {name=l38 lab=vss}
 T {hold divider, as RH3 and RL3} 1250 430 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 -300 0 0 {name=Cw_tank
+C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=CDT
+model=cap_cmim
+w=75e-6
+l=75e-6
 m=1
-value=30f
+spiceprefix=X
 }
-C {devices/lab_pin.sym} 1800 -330 0 0 {name=l39 lab=tank}
-C {devices/lab_pin.sym} 1800 -270 0 0 {name=l40 lab=vss}
-T {estimated wire load} 1850 -320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1800 -30 0 1 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 1800 30 0 1 {name=l102 lab=vss}
+T {supply decoupling at the return of Ld, 8.4 pF} 1760 50 0 0 0.2 0.2 {}
