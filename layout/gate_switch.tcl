@@ -1,0 +1,146 @@
+# Chotune gate_switch: C1 and MS2 across Lg, with the gate and hold resistors
+
+source [file join [file dirname [info script]] common.tcl]
+
+# sizes
+set c1_side 17.0            ;# 0.43 pF across Lg with MS2 on
+set ms2_fingers 52          ;# 130 um in all, 7.0 ohm on at ss_hot
+set ms2_finger_width 2.5
+set ms2_length 0.13
+set bar_length 22.5         ;# the resistor bank then stands no taller than C1
+set rs2_bars 2              ;# 23 kohm, so the off gate floats at RF
+set rh2_bars 2              ;# with Rl2 holds the off switch node at vdd/2
+set rl2_bars 2
+set rdc_bars 4              ;# 47 kohm holds lg_b at 0 V
+set bus_height 2.0          ;# source and drain buses on Metal3 to Metal5, tens of mohm
+
+# Every resistor is a chain of bars linked top first, so an even count puts
+# both of its ends on the bottom row.
+set resistors [list Rs2 $rs2_bars Rh2 $rh2_bars Rl2 $rl2_bars Rdc $rdc_bars]
+
+# The generator draws MS2's stripes at a pitch of l + 0.38 um. With viadrn
+# -50 and viasrc +50 a drain stripe has its Metal2 on the upper half and a
+# source stripe on the lower half, with via1 ending w/2 - 0.28 um from the
+# centre line.
+set stripe_pitch [expr {$ms2_length + 0.38}]
+set via1_end [expr {$ms2_finger_width / 2 - 0.28}]
+
+
+
+proc bar_x {bar} {
+    lindex $::bottom($bar) 0
+}
+
+cell_begin gate_switch
+
+# MS2
+# topc and botc contact every finger at both ends, and conn_gates joins the
+# contacts of each end in a Metal1 and Metal2 bar. The ring's centre line is
+# placed 0.24 um inside each bus.
+lassign [device_place ms2 sg13_lv_nmos 0.46 [expr {$bus_height - 0.24}] \
+        w $ms2_finger_width l $ms2_length nf $ms2_fingers \
+        guard 1 conn_gates 1 topc 1 botc 1 viadrn -50 viasrc +50] \
+    mos_x1 mos_y1 mos_x2 mos_y2
+set mos_x [expr {($mos_x1 + $mos_x2) / 2}]
+set mos_y [expr {($mos_y1 + $mos_y2) / 2}]
+set bus_x1 [expr {$mos_x1 - 0.08}]
+set bus_x2 [expr {$mos_x2 + 0.08}]
+set drain_bus_y [expr {$mos_y2 - 0.24}]
+
+# Drains (even stripes) rise to the drain bus and sources (odd) fall to the
+# source bus. Each bus reaches over its own half of MS2 on Metal3 alone and
+# takes vias there on its own stripes only, so drain and source face each
+# other across one 0.4 um gap at the centre line. Interleaved fingers on
+# upper metal would put tens of fF between sw and lg_b, all of it across Lg
+# when MS2 is off.
+strap 3 5 $bus_x1 0 $bus_x2 $bus_height
+strap 3 5 $bus_x1 $drain_bus_y $bus_x2 [expr {$drain_bus_y + $bus_height}]
+rect metal3 $bus_x1 $bus_height $bus_x2 [expr {$mos_y - 0.2}]
+rect metal3 $bus_x1 [expr {$mos_y + 0.2}] $bus_x2 $drain_bus_y
+for {set stripe 0} {$stripe <= $ms2_fingers} {incr stripe} {
+    set x [expr {$mos_x + ($stripe - $ms2_fingers / 2.0) * $stripe_pitch}]
+    set side [expr {$stripe % 2 == 0 ? 1 : -1}]
+    set inner [expr {$mos_y + $side * 0.27}]
+    set outer [expr {$mos_y + $side * $via1_end}]
+    rect via2 [expr {$x - 0.1}] [expr {min($inner, $outer)}] [expr {$x + 0.1}] [expr {max($inner, $outer)}]
+}
+
+# C1, bottom plate on the drain bus
+set cap_x1 [expr {$mos_x - $c1_side / 2 - 0.6}]
+lassign [device_place c1 cap_cmim $cap_x1 [expr {$drain_bus_y + $bus_height - 1.0}] \
+        w $c1_side l $c1_side wmax 75 lmax 75] \
+    cap_x1 cap_y1 cap_x2 cap_y2
+set cap_y [expr {($cap_y1 + $cap_y2) / 2}]
+
+# resistor bank
+set bar_count 0
+foreach {name count} $resistors {
+    set first($name) $bar_count
+    set last($name) [expr {$bar_count + $count - 1}]
+    incr bar_count $count
+}
+lassign [device_place rbank rppd [expr {$mos_x2 + 0.92}] 0.46 \
+        w 0.5 l $bar_length nx $bar_count bar 0 guard 1] \
+    bank_x1 bank_y1 bank_x2 bank_y2
+rppd_extblock rbank
+
+for {set bar 0} {$bar < $bar_count} {incr bar} {
+    set top($bar) [label_at rbank R1_$bar]
+    set bottom($bar) [label_at rbank R2_$bar]
+    pad_cover $top($bar)
+    pad_cover $bottom($bar)
+}
+foreach {name count} $resistors {
+    for {set link 0} {$link < $count - 1} {incr link} {
+        set bar [expr {$first($name) + $link}]
+        if {$link % 2 == 0} {
+            pad_link $top($bar) $top([expr {$bar + 1}])
+        } else {
+            pad_link $bottom($bar) $bottom([expr {$bar + 1}])
+        }
+    }
+}
+set pad_y [lindex $bottom(0) 1]
+
+# gate bars, tied at the right end and taken to Rs2
+set last_stripe [expr {$mos_x + $ms2_fingers / 2.0 * $stripe_pitch}]
+set gate_x [expr {$mos_x2 - 0.17}]
+foreach side {1 -1} {
+    set inner [expr {$mos_y + $side * ($ms2_finger_width / 2 + 0.12)}]
+    set outer [expr {$mos_y + $side * ($ms2_finger_width / 2 + 0.32)}]
+    rect metal2 $last_stripe [expr {min($inner, $outer)}] $bus_x2 [expr {max($inner, $outer)}]
+}
+rect metal2 $gate_x [expr {$pad_y - 0.25}] $bus_x2 [expr {$mos_y + $ms2_finger_width / 2 + 0.32}]
+rect metal2 $gate_x [expr {$pad_y - 0.25}] [expr {[bar_x $first(Rs2)] + 0.18}] [expr {$pad_y + 0.25}]
+
+# switch node, Rh2 and Rl2 to the drain bus
+set riser_x [expr {([bar_x $last(Rh2)] + [bar_x $first(Rl2)]) / 2}]
+set sw_y [expr {$drain_bus_y + $bus_height / 2}]
+pad_link $bottom($last(Rh2)) $bottom($first(Rl2))
+rect metal2 [expr {$riser_x - 0.18}] $pad_y [expr {$riser_x + 0.18}] [expr {$sw_y + 0.2}]
+rect metal3 $bus_x2 [expr {$sw_y - 0.2}] [expr {$riser_x + 0.18}] [expr {$sw_y + 0.2}]
+rect via2 [expr {$riser_x - 0.1}] [expr {$sw_y - 0.1}] [expr {$riser_x + 0.1}] [expr {$sw_y + 0.1}]
+
+# lg_b, Rdc to the source bus
+set rdc_x [bar_x $first(Rdc)]
+rect metal3 $bus_x2 [expr {$pad_y - 0.3}] [expr {$rdc_x + 0.3}] [expr {$pad_y + 0.3}]
+rect via2 [expr {$rdc_x - 0.1}] [expr {$pad_y - 0.1}] [expr {$rdc_x + 0.1}] [expr {$pad_y + 0.1}]
+
+# vss, grounded ends of Rl2 and Rdc and the two rings
+foreach bar [list $last(Rl2) $last(Rdc)] {
+    set x [bar_x $bar]
+    rect metal1 [expr {$x - 0.23}] [expr {$bank_y1 - 0.08}] [expr {$x + 0.23}] $pad_y
+}
+rect metal1 [expr {$mos_x2 - 0.08}] [expr {$mos_y - 0.4}] [expr {$bank_x1 + 0.08}] [expr {$mos_y + 0.4}]
+
+# ports
+port_paint rf_in 1 metal6 0 [expr {$cap_y - $c1_side / 4}] [expr {$cap_x1 + 1.8}] [expr {$cap_y + $c1_side / 4}]
+port_paint lg_b 2 metal5 $bus_x1 0 $bus_x2 $bus_height
+foreach name {en_low en_low_b} bar [list $last(Rs2) $first(Rh2)] index {3 4} {
+    set x [bar_x $bar]
+    port_paint $name $index metal2 [expr {$x - 0.18}] 0 [expr {$x + 0.18}] [expr {$pad_y + 0.25}]
+}
+port_paint vss 5 metal1 [expr {$bank_x2 - 0.08}] [expr {$bank_y1 + 2}] [expr {$bank_x2 + 0.08}] [expr {$bank_y2 - 2}]
+
+cell_end gate_switch
+quit -noprompt
