@@ -5,7 +5,10 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below came with a failing case worked
 through the plan's own numbers. The fix went into the plan before any block was
 designed, and no limit was eased. Two later cases (S1, S2) came from a second
-reading of the plan and were taken along with the first build.
+reading of the plan and were taken along with the first build. R10 to R19 came
+from a review of the first build by simulation, and P1 to P5 from a reading of
+the package model and supply decoupling by a reviewer who had only the
+specification and that change.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +99,8 @@ reading of the plan and were taken along with the first build.
      - Until chotune_core is drawn and extracted whole, the nets between
        cells carry estimated routing loads in chotune_core, and the core's
        layout stands on the pending list.
-     - still open: pending item chotune_core_layout
+     - closed: the core is drawn (layout/chotune_core.tcl) and every row
+       runs on its flat extraction
    * - S2
      - Gate feed resistors inside band_decode tie the gates of MS2 and MS4
        (and of MS1 and MS3) into one net that floats at RF. In 5.2 GHz mode
@@ -109,3 +113,141 @@ reading of the plan and were taken along with the first build.
        Patched back to shared feeds once, the 5.2 GHz code's S11 at
        5.25 GHz rose from -19.6 to -9.5 dB (tt).
      - s11_5g25, mu_5g2 and mu_5g2_alt on the whole LNA
+   * - R10
+     - Every bench fed vdd from an ideal source. With 0.5 nH of bond wire in
+       series with vdd, sp_2g4 at ff_cold gave a least mu of 0.54 and S21 at
+       2.44 GHz of 3.3 dB, because 14.7 pF of on-chip decoupling resonated
+       with the wire near 1.9 GHz.
+     - high
+     - The harness feeds the chip through a package: vdd through 1 nH and
+       0.1 ohm from a board supply (0.2 ohm and 10 nH of regulator, 100 nF
+       on the board), vss through 0.2 nH and 0.05 ohm to the board ground
+       of the ports and sources. Three undamped 8.4 pF MIMs sit at the
+       returns (CDI at the cascode gate, CDT at Ld's return, CDO at the
+       follower drain), and four 8.4 pF MIMs, each with its own 10 ohm rppd,
+       damp the wire's resonance from the bias cell.
+     - every row with the package in the harness; own rows mu_2g4_supply,
+       mu_3g5_supply, mu_5g2_supply and mu_5g2_alt_supply (vdd wire 0.25
+       to 2 nH, vss wire 0.2 and 0.25 nH)
+   * - R11
+     - Every RF device ran the plain sg13_lv_nmos model. With rfmode=1, S21
+       at 5.25 GHz at ss_hot fell from 13.7 to 8.5 dB and NF at 5.25 GHz
+       rose from 2.9 to 6.3 dB.
+     - high
+     - The plain sg13_lv_nmos cell is drawn, with every finger contacted at
+       both ends (topc and botc of the generator). The drawn gate
+       resistance, estimated by hand at 0.2 to 0.9 ohm per device, changes
+       S21 and NF by under 0.02 dB. rfmode=1 adds a fixed 40 ohm per device
+       whatever its finger count, which does not describe these devices.
+     - design notes, gate resistance; rows on the extracted cells
+   * - R12
+     - Extraction margin: at ss_hot S11 at 5.25 GHz failed after about
+       105 fF on lg_b or 115 fF on g1, and 40 fF on each of g1, lg_b, tank
+       and sw left S21 at 2.44 GHz 0.6 dB above its limit.
+     - medium
+     - The drawn cells put far more on the tank than that (the 5.2 GHz
+       tank fell to 4.5 GHz), so the design was centred again on the
+       extracted cells: Ld 1.5 nH, Ls 0.45 nH, C1 0.43 pF, Caux 0.22 pF,
+       C2 0.84 pF, C3 1.54 pF and a larger MS4. On the extracted core S21
+       at 2.44 GHz at ss_hot is 11.59 dB, 1.59 dB above its limit, short of
+       the 2 dB aimed at; the design notes say where the gain went.
+     - every row on the extracted core; the crossings on the extracted
+       core
+   * - R13
+     - The off MS1 and MS2 held their drains at the full vdd and were not
+       measured. MS2 reached 1.62 V at -5 dBm at ff_cold.
+     - medium
+     - A second rppd to vss (RL1, Rl2) holds each off node at vdd/2, and
+       the function bench measures all five switches. A -10 dBm tone still
+       puts 2.48 V between the tank and the substrate (Mcas drain to bulk,
+       Msf gate to bulk) at ff_cold, because the tank sits at vdd. Three
+       attempts are recorded in the design notes.
+     - function bench off_switch_v_max; own row blocker_device_voltage,
+       unmet and listed in signoff/pending
+   * - R14
+     - band0 was resolved at two thresholds. At band0 = 0.6 V with band1
+       high, en_low was high while en_mid was low, and S11 at 2.44 GHz was
+       -3.4 to -4.1 dB.
+     - low
+     - The NAND takes en_mid instead of band0, and its nmos stack is weak,
+       so en_low follows en_mid. en_mid_b is taken from en_mid.
+     - own row decode_mid_level (en_mid at 0.66 to 0.70 of vdd or more
+       wherever en_low is above half the supply; 0 before the fix)
+   * - R15
+     - The sink replica ran at 0.34 to 0.41 V of VDS while Msnk saw 0.33 to
+       0.63 V, and the Mcas replica was in triode at tt.
+     - low
+     - A replica of Msf (gate at vdd) is stacked on the sink replica, and
+       12.5 uA through a 7 kohm rppd gives each stacked replica its VDS.
+     - record bench replica (M1 within 2.5 % and the sink within 3.1 % of
+       their replicas at the four corners); power bench input_ma
+   * - R16
+     - The function bench's 50 steps a cycle read the gain about 0.27 dB
+       low.
+     - low
+     - 200 steps a cycle.
+     - function_typical, function_corners
+   * - R17
+     - The noise benches count the 50 ohm load's own noise, 0.06 to 0.14 dB
+       pessimistic against the standard definition.
+     - low
+     - Kept, and said in the README and the noise benches. The locked rows'
+       text cannot be edited in the project.
+     - nf_2g44, nf_3g5, nf_5g25
+   * - R18
+     - Garbled input passed the measurements (a number cut short, a sweep
+       ending at 6 GHz, a hex number, 1e999, skipped noise lines).
+     - medium
+     - Numbers are read only in the writer's format, sweeps must span their
+       range and point count, waveforms must reach their stop time,
+       non-finite values and unparsed lines fail.
+     - tests/meas (102 cases)
+   * - R19
+     - Estimated wire loads sat in the leaf cells as ideal capacitors, and
+       the documents referred to a plan the project does not hold.
+     - medium
+     - A drawn cell's schematic holds no ideal capacitor, and its
+       extraction supplies the wiring. The documents give figures.
+     - LVS of each drawn cell
+   * - P1
+     - At ss, -40 C and 1.32 V with a 2 nH vdd wire, the fourth pin code
+       gave mu 0.9997 at 5.84 GHz.
+     - high
+     - Fixed with P2. mu is now 1.06 there.
+     - make crossings, sp_5g2 and sp_5g2_alt at ss_cold_high
+   * - P2
+     - The 0.2 nH vss wire is shared by the input and output returns. At
+       0.25 nH, the 5.2 GHz mode gave mu 0.93 at 5.77 GHz (ff_cold).
+     - high
+     - A 10 ohm rppd (Rout) between Cout and rf_out. mu then holds to
+       0.25 nH of vss wire with 0.25 to 2 nH of vdd wire. At 0.3 nH with a
+       2 nH vdd wire mu falls to 0.84, so the package must hold the vss
+       wires to 0.25 nH.
+     - own rows mu_*_supply at 0.2 and 0.25 nH
+   * - P3
+     - The RF ports return through the vss wire. With the ports referred to
+       the chip's vss pad, as on a probed die, S22 is -8.4 dB at 2.44 GHz
+       and -8.3 dB at 3.5 GHz at ff_cold.
+     - medium
+     - None in the circuit. The harness models the packaged part, with the
+       ports on the board ground. The probed-die S22 is recorded and listed
+       as missed.
+     - own pending item s22_probed_die
+   * - P4
+     - The damped bulk in the bias cell carries about half of the tank's RF
+       current at 2.44 GHz, so rail inductance to the bias cell costs gain
+       (1.2 dB with 0.1 nH and 0.3 ohm).
+     - medium
+     - The core places the bias cell, with its decoupling along its top
+       edge, directly under the tank bank and the follower, whose vss meets
+       it on short, wide metal. Their vdd reaches it through about 100 um
+       of TopMetal1. Rail inductance is not extracted, so this stays an
+       estimate.
+     - the rows on the extracted core (capacitance only)
+   * - P5
+     - The regulator was a flat 0.2 ohm, and the quoted figures did not
+       match the netlists.
+     - low
+     - 10 nH of regulator inductance in the harness, and every figure is
+       regenerated from the netlists.
+     - every row

@@ -7,7 +7,7 @@ All figures here are from schematics.
 
 ## Input match
 
-**5.2 GHz real part too low.** With the plan's Lg of 3.3 nH and Ls of 0.2 nH,
+**5.2 GHz real part too low.** With a first sizing of Lg 3.3 nH and Ls 0.2 nH,
 S11 at 5.25 GHz reached only -8 dB, with its minimum at 4.2 GHz. About 170 fF
 at g1 does not return through Ls (M1's Cgd and Cgb, the off M2, Caux in series
 with the junctions at M2's source, the g1 wiring), so gm Ls / C_in came out
@@ -30,15 +30,16 @@ flat.
 
 ## Integration
 
-**Transconductance well below the plan.** The plan took about 85 mS from the
-source EMF to the tank current at 2.44 GHz, from a C_in of about 500 fF. The
+**Transconductance well below the first estimate.** We first took about 85 mS
+from the source EMF to the tank current at 2.44 GHz, from a C_in of about
+500 fF. The
 gate overlaps of sg13_lv_nmos are large (about 0.4 fF/um each side), and the
 built input stage has about 1 pF in 2.4 and 3.5 GHz modes, so it gives 36 mS
 at 2.44 GHz and 34 mS at 5.25 GHz at tt. The tank had been sized for the
-plan's figure.
+first estimate.
 
-**5.2 GHz gain of 8.8 dB at tt.** The de-Q branch, sized for the plan's
-76 mS, took the 5.2 GHz tank to 117 ohm, and its 156 fF of effective
+**5.2 GHz gain of 8.8 dB at tt.** The de-Q branch, sized for 76 mS, took the
+5.2 GHz tank to 117 ohm, and its 156 fF of effective
 capacitance put the tank at 4.73 GHz (tank impedance read with a test current
 into tank, whole LNA, tt). The branch was redesigned for 374 ohm and about
 50 fF in parallel (264 ohm rppd and 0.18 pF in series), and C2 went from
@@ -48,7 +49,7 @@ and 178 ohm, and S21 at 5.25 GHz rose to 14.6 dB at tt and 13.7 dB at ss_hot.
 **Bias replica ratio.** With M1 at 64 fingers, the 6-finger replica had to
 carry 469 uA instead of 362.5 uA for 5 mA in M1. The pmos output went to 76
 fingers (475 uA, M1 at about 5.07 mA). The bias, replicas and decoder then
-draw about 0.7 mA against the plan's 0.6 mA, which we accept to keep M1's
+draw about 0.7 mA against a 0.6 mA budget, which we accept to keep M1's
 mismatch under 4%. Supply power stays at 12.2 mW or less against 15 mW.
 
 ## Tank and output buffer
@@ -83,14 +84,214 @@ channel length. The replica is now 6 fingers as three 2-finger instances at
 1 to 20 (block deck with a real M1 and Mcas as load).
 
 **Sink replica at the wrong drain voltage.** As a plain diode the Msnk replica
-ran at 0.53 to 0.63 V of VDS against the sink's 0.35 V, which would move the
-sink current by 6 to 10%. A 2 kohm rppd between its gate and drain now holds
-its VDS at 0.34 to 0.41 V.
+ran at 0.53 to 0.63 V of VDS against the sink's 0.35 V. A 2 kohm rppd between
+its gate and drain then held it at 0.34 to 0.41 V, but Msnk itself sees 0.33
+to 0.63 V over the corners (vdd less the follower's VGS), so the sink still
+ran 5% high at tt and 10% at ff_cold. The replica now copies the output stage:
+a replica of Msf (MSFR, gate at vdd) is stacked on the sink replica, so its
+drain sits at vdd less a follower VGS, as Msnk's does.
 
-**Mcas replica out of saturation at ff_cold.** vbias (0.59 V) lies below M1's
-VDS there (0.66 V), so M1 runs about 5% high at ff_cold. A level shift would
-cost current that the budget does not have, and ff_cold is the corner with the
-most gain and the least noise, so it is left as it is.
+**Mcas replica in triode.** The Mcas replica (MC) on top of the M1 replica saw
+0.13 V of VDS at tt and none at ff_cold, because vbias lies at or below M1's
+VDS. A level shift now gives both stacked replicas their VDS: 12.5 uA from a
+copy of the ibias mirror runs through a 7 kohm rppd (RLS1, RLS2) between the
+pmos output and the replica gate. A longer rppd starves the pmos mirror at
+ss_cold (0.2 V of VDS at 14 um), so 14 um is the most we can take. The
+`replica` record bench gives, at tt, ss_hot, ss_cold and ff_cold, M1 within
+-1.6, -1.4, -2.4 and -1.2% of its replica and the sink within 0.9, 0.5, 0.3
+and 3.1% of its own (schematic). The rest of the spread is the pmos mirror's
+own VDS, -3.6 to +2.2%.
+
+## Package and supply
+
+**Oscillation through the supply wire.** With an ideal vdd the LNA met every
+row, but 0.5 nH of bond wire in series with vdd gave mu 0.54 at ff_cold in
+2.4 GHz mode, and 1 nH cost 2.8 dB of S21 at 2.44 GHz at tt. The 14.8 pF of
+decoupling in the bias cell resonated with the wire inside the bands, and
+the tank coil, the cascode gate and the follower drain all return to vdd. We
+moved to 25 pF of undamped MIM at the three returns (CDI, CDT, CDO) and 34 pF
+of damped MIM in the bias cell (four 8.4 pF units, each in series with a
+10 ohm rppd). An undamped bulk alone also held mu, but the damped units take
+the Q of the wire's resonance down. In the harness the board supply has 0.2
+ohm and 10 nH of regulator, 100 nF on the board, then 0.25 to 2 nH and 0.1
+ohm of vdd wire, and 0.2 nH and 0.05 ohm of vss wire to the board ground of
+the ports.
+
+**Shared ground wire.** The vss wire carries the output's return current as
+well as the input loop's, so it couples the output back into the source of
+M1. At 0.25 nH the 5.2 GHz mode gave mu 0.93 at 5.77 GHz at ff_cold, with S22
+near -7 dB there. A 10 ohm rppd (Rout) between Cout and rf_out damps the
+loop: mu then stays at 1.04 or more with 0.25 nH of vss wire and 0.25 to 2 nH
+of vdd wire (sp_5g2, ff_cold, schematic), at a cost of about 1 dB of S21. At
+0.3 nH with a 2 nH vdd wire mu falls to 0.84, so the package must hold its
+vss wires to 0.25 nH. A 5 ohm Rout did not hold 0.3 nH either (mu 0.92).
+
+**Probed die.** With the RF ports referred to the chip's vss pad instead of
+the board ground, S22 at ff_cold is -8.4 dB at 2.44 GHz and -8.3 dB at
+3.5 GHz (schematic). The other rows hold.
+
+## Output stage
+
+**2.44 GHz gain at ss_hot.** The package left S21 at 2.44 GHz at 11.2 dB at
+ss_hot (schematic). Raising the follower from 2.5 to 3.5 mA (70 fingers, with
+the sink replica ratio 35) gave 12.2 dB and cost about 1.2 mW. mu at 0.1 GHz
+then fell to 1.012, so Cout went from 4.1 to 6.1 pF (mu 1.027 at ff_cold).
+Raising M1's current by 10% gave only 0.27 dB and took mu at ff_cold in
+5.2 GHz mode below 1 with 0.25 nH of vss wire, so M1 stays at 5 mA. The 10 ohm
+Rout then took S21 at 2.44 GHz at ss_hot back to 11.2 dB.
+
+## Re-centring on the extracted cells
+
+**What extraction added.** Drawn, the cells put much more capacitance on the
+tank than their schematics. In 5.2 GHz mode at tt (tankc record deck, each
+cell alone at 5.25 GHz) the bank reads 345 fF against 192 fF on the
+schematic, the input stage's tank port 176 fF against 134 fF and the
+follower's gate 156 fF against 108 fF. Most of the bank's share is on the off
+switch drains (mid and low, 74 and 85 fF of wiring), in series with C2 and
+C3. The input stage's C_in with the aux path off rose by about 118 fF (g1
+carries 81 fF of wiring, about 51 fF of it inside the device cells), and the
+off MS2 branch leaves 47 fF across Lg against 19 fF on the schematic.
+
+**The 5.2 GHz tank fell to 4.5 GHz.** With Ld at 2 nH the tank peaked at
+4.49 GHz in 5.2 GHz mode. The vss wire carries the output's return current,
+so the input impedance shows a feature at the tank's resonance, and the
+5.25 GHz match could not be centred below it: S11 at 5.25 GHz stayed at -7
+to -9 dB for any Lg from 1.8 to 2.85 nH. A weaker de-Q (CQ from 0.18 to
+0.05 pF) moved the tank by only 0.03 GHz, since the de-Q branch adds 5 fF,
+and it took mu at ff_cold in 5.2 GHz mode below 1. A 4.5 GHz tank with the
+de-Q in place gave 7.7 to 9.8 dB at 5.25 GHz at ss_hot. Ld went to 1.5 nH,
+which puts the tank at 5.19 GHz (tt), and C2 and C3 grew to 0.84 and 1.54 pF
+to put the other two modes at 3.55 and 2.54 GHz at tt (3.43 and 2.44 GHz at
+ss_hot). MS4 grew from 100 to 120 fingers to hold the bank's Q at 9.85 at
+ss_hot (tank_bank_q row). The tank's resistance at 2.44 GHz at ss_hot fell
+from 158 to 113 ohm, about 2.9 dB of gain.
+
+**The input loop.** The first drawn input stage had Caux at 1.03 pF (26 um),
+which centred the 3.5 GHz match at 2.7 GHz and left S21 at 2.44 GHz at
+ss_hot at 7.9 dB. We swept Lg, Ls, C1 and Caux on the extracted cells, with
+the MIM sides made parameters of the extracted netlists (ss_hot, the three sp
+benches). Smaller Caux and C1 gave more gain at 2.44 GHz, because the input
+capacitance falls and the Lg boost's loss with it, and a smaller Ls gave more
+gain and less margin on S11. We took Lg 2.85 nH, Ls 0.45 nH, C1 0.43 pF
+(17 um), Caux 0.22 pF (12 um) and CQ 0.18 pF (11 um). On the extracted cells
+(before the core was drawn) that gave 11.6, 13.2 and 11.9 dB at 2.44, 3.5 and
+5.25 GHz at ss_hot with S11 of -10.0, -15.3 and -9.8 dB, NF of 2.85, 2.53
+and 4.23 dB at ss_hot, and mu of 1.04 or more at every corner with the vdd
+wire from 0.25 to 2 nH and the vss wire at 0.2 and 0.25 nH.
+
+## Extraction, before and after
+
+The figures below are at the final sizes. "Schematic" is the six leaf
+schematics under the hand-written core, with no wiring at all. "Extracted"
+is the drawn core extracted flat (capacitance only), with its routing. Both
+run the same benches with the package model.
+
+| bench, corner | schematic S21 / S11 | extracted S21 / S11 |
+|---|---|---|
+| sp_2g4, ss_hot (2.44 GHz) | 12.15 / -7.90 dB | 11.59 / -9.95 dB |
+| sp_2g4, ff_cold | 13.21 / -7.35 dB | 13.85 / -9.93 dB |
+| sp_3g5, ss_hot (3.5 GHz) | 13.32 / -16.37 dB | 12.99 / -14.48 dB |
+| sp_3g5, ff_cold | 14.25 / -18.05 dB | 16.65 / -17.98 dB |
+| sp_5g2, ss_hot (5.25 GHz) | 10.08 / -15.60 dB | 11.38 / -9.27 dB |
+| sp_5g2, ff_cold | 11.72 / -13.99 dB | 13.49 / -12.01 dB |
+
+The design is centred on the extraction, so the schematic alone misses S11 at
+2.44 GHz: without the wiring the 2.4 GHz input loop sits high. The extraction
+puts 79.6 fF of wiring on lg_b (30.5 fF of it the bottom plate of Cdc, 3.2 fF
+added by the core's routing), 81.0 fF on g1, 154.1 fF on tank (30.3 fF from
+the core's routing, the rest inside the input stage, bank and follower) and
+46.0 fF on the switch node sw of MS2 (`signoff extract` of chotune_core,
+sums of the extracted capacitors on each net). The routing between the cells
+adds about 305 fF in all, most of it on the enable lines, vsink and vbias,
+where it does no harm.
+
+## Gate resistance and the device model
+
+Every RF transistor is the plain sg13_lv_nmos cell, drawn with each finger
+contacted at both ends. The plain model is fitted to that cell, with the
+gate resistance left to the layout. By hand, a finger of width W and length L
+contacted at both ends shows Rsh W / (12 L) of distributed poly, and each end
+a contact of about 15 ohm. With 7 ohm/sq of silicided poly, a 2.5 um finger
+gives 11 ohm plus 7.5 ohm of contacts, so M1 (64 fingers) has 0.29 ohm, M2
+(20) 0.93 ohm, Mcas (80) 0.23 ohm, MS1 (60) 0.31 ohm, MS2 (52) 0.36 ohm, MS3
+(80) 0.23 ohm, MS4 (100) 0.19 ohm, MS5 (50) 0.37 ohm and Msf (70 of 2 um)
+0.24 ohm. The switch gates sit behind 20 kohm or more of rppd anyway.
+
+| ss_hot, schematic | plain model | with the gate resistances | rfmode=1 |
+|---|---|---|---|
+| S21 at 5.25 GHz (sp_5g2) | 14.13 dB | 14.13 dB | 8.94 dB |
+| NF at 5.25 GHz (noise_5g2) | 2.90 dB | 2.91 dB | 6.40 dB |
+| S21 at 2.44 GHz (sp_2g4) | 12.26 dB | 12.26 dB | 10.95 dB |
+| NF at 2.44 GHz (noise_2g4) | 3.70 dB | 3.71 dB | 5.74 dB |
+
+These runs were made before Rout was added. rfmode=1 selects the RF model,
+which adds a fixed 40 ohm of gate resistance per device whatever its finger
+count, about 0.48 um more charge width per finger and a substrate network.
+It describes a few-finger RF test structure, not a 64-finger device with
+both gate ends contacted, so we keep the plain model and let extraction add
+the layout's capacitance.
+
+## Wire resistance
+
+Every row runs on a capacitance-only extraction. Each cell's own bench was run
+once at ss_hot with `parasitics = "rc"` as well, to check that the straps are
+sized for their current.
+
+| cell bench, ss_hot | "c" | "rc" |
+|---|---|---|
+| input stage, M1 + M2 + MS1 current, 5.2 GHz mode (vbias 0.68 V) | 4.935 mA | 4.824 mA (-2.3%) |
+| input stage, the same in 3.5 GHz mode | 6.252 mA | 6.103 mA (-2.4%) |
+| output_buffer_gain, follower current | 3.280 mA | 3.226 mA (-1.7%) |
+| output_buffer_gain, gain into 50 ohm | -7.64 dB | -7.95 dB |
+| gate_switch_ron, on branch at 2.44 GHz | 7.71 ohm | 8.88 ohm |
+| tank_bank_q, bank Q at 2.44 GHz (MS4 at 100 fingers) | 8.77 | 7.32 |
+
+In the input stage most of the source resistance is in the device cell's own
+diffusion contacts (17 ohm each in Magic) and single vias (9 ohm a cut), so
+widening the TopMetal1 strap moved the drop only from 2.7 to 2.6%. Via1 now
+runs along all of M1's source stripes, with three via2 cuts on each. In the
+follower, about 0.19 of the 0.31 dB is in Rout's two contact heads, which
+Magic extracts at about 1 ohm each. The switch and bank figures show that
+wire resistance in the drawn switches is not small next to their channel, so
+the capacitance-only rows are optimistic on the bank's Q and MS2's loss by
+about that much.
+
+## Blocker
+
+A -10 dBm tone at each band centre (the function bench with 200 mV of EMF)
+drives the LNA into compression, and the tank swings about 1 V around vdd.
+The kit's safe operating area is 1.6 V between any two terminals, bulk
+included. We made three attempts, each at ff_cold on the schematic.
+
+1. Off switch nodes at vdd/2 (RL1 and Rl2 added beside Rh1 and Rh2). The
+   switches stay at or below 1.67 V (MS4 in 3.5 GHz mode), but the tank
+   reaches 2.48 V above the substrate, across Mcas's drain and bulk and
+   Msf's gate and bulk, and Mcas sees 1.73 V from drain to source.
+2. The tank fed through 40 ohm, decoupled, which lowers its DC level by
+   about 0.25 V. The largest voltage fell to 2.06 V, but the -30 dBm gain
+   fell by 2.2 dB and the sink's headroom at ss_cold to 0.10 V.
+3. A diode-connected pmos from the tank to vdd (80 um) as a clamp. The
+   largest voltage fell to 2.12 V, and the clamp's capacitance moved the
+   5.2 GHz tank.
+
+The tank sits at vdd, up to 1.32 V, so it can swing only 0.28 V before its
+drain-to-bulk voltage passes 1.6 V. The function bench at ff_cold reaches
+1.60 V at -22 dBm (50 mV of EMF), in 3.5 GHz mode. No clamp that starts 0.28 V above vdd exists among
+junctions and thresholds, so the blocker row is out of reach in this
+topology and stays on the pending list with its best figure. On the
+extracted core at tt the largest voltage is 2.23 V (Mcas drain to bulk, in
+3.5 GHz mode).
+
+## Band decode
+
+**Two thresholds on band0.** en_mid came from band0 through two inverters and
+en_low from a NAND of band0 and band1, so a band0 between the two thresholds
+gave en_low without en_mid (S11 at 2.44 GHz of -3.4 to -4.1 dB). The NAND now
+takes en_mid, and en_mid_b is en_mid inverted. A plain NAND still let en_low
+lead en_mid by 0.5 V in a slow ramp, so its nmos pair is weak (1/1 um) and its
+pmos pair strong (4 um). In the decode bench (DC sweep of band0) en_mid is at
+0.70, 0.68, 0.67 and 0.66 of vdd (tt, ss_hot, ss_cold, ff_cold) or higher
+wherever en_low is above half the supply.
 
 ## Recorded runs
 
@@ -110,7 +311,7 @@ schematics.
 
 ## Shared switch gate feeds
 
-The plan first put the switch gate resistors in band_decode, one per enable
+A first sizing put the switch gate resistors in band_decode, one per enable
 line, so that MS2 and MS4 (and MS1 and MS3) shared a gate net that floats at
 RF. We built each switch with its own gate rppd from the start. To see what the
 shared feed would have cost, the netlists were patched once outside CI (one
