@@ -51,6 +51,7 @@ sim: netlists
 # Every configuration in signoff/ is run whole, each to its verdict, and any
 # failure fails the target once all have run.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS := $(shell nproc)
 
 test: netlists layout
 	tclsh tests/run.tcl
@@ -58,7 +59,7 @@ test: netlists layout
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config -j 4 || status=1; \
+	    signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
 # every bench at five crossed corners, outside CI

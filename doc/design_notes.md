@@ -98,9 +98,10 @@ copy of the ibias mirror runs through a 7 kohm rppd (RLS1, RLS2) between the
 pmos output and the replica gate. A longer rppd starves the pmos mirror at
 ss_cold (0.2 V of VDS at 14 um), so 14 um is the most we can take. The
 `replica` record bench gives, at tt, ss_hot, ss_cold and ff_cold, M1 within
--1.6, -1.4, -2.4 and -1.2% of its replica and the sink within 0.9, 0.5, 0.3
-and 3.1% of its own (schematic). The rest of the spread is the pmos mirror's
-own VDS, -3.6 to +2.2%.
++0.2, +0.2, -0.7 and +0.8% of its replica and the sink within 1.0, 0.6, 0.4
+and 3.1% of its own (schematic, with the final Ls of 0.45 nH, whose series
+resistance drops 2 mV under M1's source). The rest of the spread is the pmos
+mirror's own VDS, -3.6 to +2.2%.
 
 ## Package and supply
 
@@ -297,17 +298,20 @@ wherever en_low is above half the supply.
 
 | run | figure | value |
 |---|---|---|
-| sp_2g4 at ss_hot | S21, S11 at 2.44 GHz | 11.3 dB, -28.1 dB |
-| noise_2g4 at ss_hot | NF at 2.44 GHz | 3.78 dB |
-| noise_2g4 at ss_hot | largest contributors (share of input-referred noise) | M1 24.6%, Lg series loss 14.2%, M2 9.5%, Lg parallel loss 6.6%, MS1 6.5%, MS2 6.4% |
-| switch_ms2 at ss_hot | MS2 on-resistance at DC | 6.97 ohm (limit 8) |
-| switch_ms2 at ss_hot | on branch series resistance at 2.44 GHz, C1 included | 7.50 ohm |
-| switch_ms2 at ss_hot | capacitance left across Lg by the off branch at 5.25 GHz | 18.6 fF (budget 40) |
-| thermal_noise at tt | noise temperature of a 45.8 kohm rppd and of the Lg coil loss | 300.15 K, 300.15 K |
-| thermal_noise at ss_hot | the same at 85 C | 358.15 K, 358.15 K |
+| sp_2g4 at ss_hot, extracted core | S21, S11 at 2.44 GHz | 11.59 dB, -9.95 dB |
+| noise_2g4 at ss_hot, extracted core | NF at 2.44 GHz | 2.79 dB |
+| noise_2g4 at ss_hot, extracted core | largest contributors (share of input-referred noise) | Lg series loss 17.3%, the 50 ohm load 8.3%, Lg parallel loss 8.1%, Ld series loss 4.7% |
+| switch_ms2 at ss_hot, schematic | MS2 on-resistance at DC | 6.97 ohm (budget 8) |
+| switch_ms2 at ss_hot, schematic | on branch series resistance at 2.44 GHz, C1 included | 7.65 ohm |
+| switch_ms2 at ss_hot, schematic | capacitance left across Lg by the off branch at 5.25 GHz | 19 fF (46 fF as drawn, gate_switch_ron) |
+| thermal_noise at tt, schematic | noise temperature of a 45.8 kohm rppd and of the Lg coil loss | 300.15 K, 300.15 K |
+| thermal_noise at ss_hot, schematic | the same at 85 C | 358.15 K, 358.15 K |
 
-Each is `signoff sim signoff/chotune.toml BENCH --corner CORNER` on the
-schematics.
+The extracted core lists each finger of a transistor as a device of its own,
+so the contributor list names no whole transistor: M1's 64 fingers share its
+noise, each under 2.3%. The records run with `signoff sim signoff/chotune.toml
+BENCH --corner CORNER` (extracted) or `signoff sim benches/records.toml BENCH
+--corner CORNER --schematic`.
 
 ## Shared switch gate feeds
 
@@ -323,12 +327,26 @@ reaches Lg through C3 and the two off gates. mu stayed at its 0.1 GHz floor.
 ## Corner crossings
 
 `make crossings` runs every bench of signoff/chotune.toml at five more corners
-outside CI: ss at 1.32 V and -40 C, ff at 1.08 V and 85 C, and passives
-crossed against transistors (ss with cap bcs, ff with cap wcs, ss with res bcs
-and cap wcs). On the schematics every row held. The worst new cases were ss
-with res bcs and cap wcs at 85 C (transient gain 10.95 dB, S21 at 2.44 GHz
-11.29 dB, NF at 2.44 GHz 3.80 dB) and ss with cap bcs (S11 at 2.44 GHz
--13.8 dB). These are to be run again on the extracted cells.
+outside CI: ss at 1.32 V and -40 C (ss_cold_high), ff at 1.08 V and 85 C
+(ff_hot_low), and passives crossed against transistors (ss with cap bcs, ff
+with cap wcs, ss with res bcs and cap wcs). On the extracted core every
+locked row held at all nine corners. The tightest new cases were:
+
+| row | figure | crossing | four-corner worst |
+|---|---|---|---|
+| S11 at 2.44 GHz | -8.22 dB | ss with cap bcs | -9.93 dB (ff_cold) |
+| S21 at 2.44 GHz | 10.96 dB | ss with cap bcs | 11.59 dB (ss_hot) |
+| transient gain | 10.71 dB | ss with res bcs and cap wcs | 11.31 dB (ss_hot) |
+| S21 at 5.25 GHz | 10.77 dB | ss with res bcs and cap wcs | 11.38 dB (ss_hot) |
+| S11 at 5.25 GHz | -8.95 dB | ss with res bcs and cap wcs | -9.27 dB (ss_hot) |
+| NF at 5.25 GHz | 4.28 dB | ss with res bcs and cap wcs | 4.20 dB (ss_hot) |
+
+The rows that were already unmet stayed unmet: the blocker row (1.92 to
+2.48 V, worst at ff_cold, 2.47 V at ss_cold_high) and S22 at 5.25 GHz
+(stretch, -8.51 dB at ff_cold). The model row is not built. The 2.44 GHz
+match at ss with cap bcs, 0.22 dB inside its limit, is the thinnest margin
+of the design. The crossing configuration has no pending list of its own, so
+its verdict is SIGNOFF FAIL on those three rows.
 
 ## Simulator traps
 
