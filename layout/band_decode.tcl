@@ -155,15 +155,8 @@ rect metal5 0 0 $width $plate_y2
 # bottom row: band0 at bar 0 and band1 at the last bar, next to the pins'
 # tracks, with the two vss ends side by side in the middle.
 set bar_count [expr {2 * $bars_per_resistor}]
-lassign [device_place rbank rppd 0.4 $nmos_ring_y w $bar_width l $bar_length nx $bar_count bar 0 guard 1] \
+lassign [rppd_bank rbank 0.4 $nmos_ring_y $bar_width $bar_length $bar_count] \
     bank_x1 bank_y1 bank_x2 bank_y2
-rppd_extblock rbank
-for {set bar 0} {$bar < $bar_count} {incr bar} {
-    set top($bar) [label_at rbank R1_$bar]
-    set bottom($bar) [label_at rbank R2_$bar]
-    pad_cover $top($bar)
-    pad_cover $bottom($bar)
-}
 foreach first [list 0 $bars_per_resistor] {
     for {set link 0} {$link < $bars_per_resistor - 1} {incr link} {
         set bar [expr {$first + $link}]

@@ -104,6 +104,21 @@ proc grid_snap {value} {
     expr {round($value / 0.005) * 0.005}
 }
 
+# An array of rppd bars as one instance with its EXTBlock hint. The global
+# arrays top and bottom get the two end pads of each bar, covered in Metal2.
+proc rppd_bank {name x y width length bars} {
+    global top bottom
+    set frame [device_place $name rppd $x $y w $width l $length nx $bars bar 0 guard 1]
+    rppd_extblock $name
+    for {set bar 0} {$bar < $bars} {incr bar} {
+        set top($bar) [label_at $name R1_$bar]
+        set bottom($bar) [label_at $name R2_$bar]
+        pad_cover $top($bar)
+        pad_cover $bottom($bar)
+    }
+    return $frame
+}
+
 # metal$low up to metal$high over one rectangle, with via arrays between
 proc strap {low high x1 y1 x2 y2} {
     for {set metal $low} {$metal <= $high} {incr metal} {

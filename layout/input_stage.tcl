@@ -103,17 +103,8 @@ foreach {name count first_side} $resistors {
     set last($name) [expr {$bar_count + $count - 1}]
     incr bar_count $count
 }
-lassign [device_place rbank rppd 0.46 0.46 \
-        w 0.5 l $bar_length nx $bar_count bar 0 guard 1] \
+lassign [rppd_bank rbank 0.46 0.46 0.5 $bar_length $bar_count] \
     bank_x1 bank_y1 bank_x2 bank_y2
-rppd_extblock rbank
-
-for {set bar 0} {$bar < $bar_count} {incr bar} {
-    set top($bar) [label_at rbank R1_$bar]
-    set bottom($bar) [label_at rbank R2_$bar]
-    pad_cover $top($bar)
-    pad_cover $bottom($bar)
-}
 foreach {name count first_side} $resistors {
     set side $first_side
     for {set link 0} {$link < $count - 1} {incr link} {
