@@ -68,19 +68,7 @@ foreach code 00 01 11 10
   echo "ms3_v_$code = $&ms3"
   echo "ms4_v_$code = $&ms4"
   echo "ms5_v_$code = $&ms5"
-  let off_switch = ms1
-  if ms2 > off_switch
-    let off_switch = ms2
-  end
-  if ms3 > off_switch
-    let off_switch = ms3
-  end
-  if ms4 > off_switch
-    let off_switch = ms4
-  end
-  if ms5 > off_switch
-    let off_switch = ms5
-  end
+  let off_switch = larger(larger(larger(ms1, ms2), larger(ms3, ms4)), ms5)
   echo "off_switch_v_$code = $&off_switch"
 
   * the largest voltage between two terminals of each RF device, bulk included
