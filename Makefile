@@ -1,15 +1,16 @@
 # Chotune build, typical run and tests
 
-CELLS := input_stage gate_switch tank_bank output_buffer bias band_decode
-BENCHES := sp_2g4 sp_3g5 sp_5g2 sp_5g2_alt noise_2g4 noise_3g5 noise_5g2 power function
+# Every leaf cell is a schematic in xschem/ and is drawn by layout/CELL.tcl; the
+# benches are those of signoff/chotune.toml.
+CELLS := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
+BENCHES := $(shell sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"/\1/p;}' signoff/chotune.toml)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DRAWN := gate_switch input_stage tank_bank output_buffer bias band_decode
-LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
+LAYOUTS := $(foreach cell,$(CELLS),build/layout/$(cell)/$(cell).gds)
 CORE := build/layout/chotune_core/chotune_core.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout sim test crossings clean
+.PHONY: all netlists layout sim test model records plots results crossings clean
 
 all: netlists layout
 
@@ -53,7 +54,7 @@ sim: netlists
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS := $(shell nproc)
 
-test: netlists layout
+test: netlists layout model
 	tclsh tests/run.tcl
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -61,6 +62,36 @@ test: netlists layout
 	    echo "== signoff run $$config"; \
 	    signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
+
+# the model: Verilator's lint, then its self-checking testbench in Icarus
+model:
+	@mkdir -p build/model
+	verilator --lint-only -Wall model/chotune.sv
+	iverilog -g2012 -o build/model/chotune_tb.vvp model/chotune.sv model/chotune_tb.sv
+	vvp -n build/model/chotune_tb.vvp | tee build/model/chotune_tb.log
+	@grep -q '^PASS chotune_tb$$' build/model/chotune_tb.log && ! grep -q '^FAIL' build/model/chotune_tb.log
+
+# Records outside CI: the transistors' two-tone test and a band change on the
+# extracted core, and the model's two-tone sweep against input power at tt
+records: netlists layout
+	@mkdir -p build/records
+	signoff sim benches/extracted_records.toml two_tone --corner tt,ss_hot --at tone_dbm=-25,-15 \
+	    --out build/records/two_tone -j 4 | tee build/records/two_tone.txt
+	signoff sim benches/extracted_records.toml band_change --corner tt,ss_hot,ss_cold,ff_cold \
+	    --out build/records/band_change -j 4 | tee build/records/band_change.txt
+	signoff sim signoff/chotune.toml model --corner tt --out build/records/model
+	tclsh meas/iip3_sweep.tcl build/records/model/spec/model/tt -40 0 5 | tee build/records/iip3_sweep.txt
+
+# the datasheet's plots, from their own runs at tt, ss_hot and ff_cold
+plots: netlists layout
+	signoff sim signoff/chotune.toml sp_2g4 sp_3g5 sp_5g2 sp_5g2_alt model --corner tt,ss_hot,ff_cold \
+	    --out build/plots/runs -j 4
+	signoff sim benches/plots.toml nf_sweep --corner tt,ss_hot,ff_cold --out build/plots/nf -j 4
+	tclsh doc/plots.tcl build/plots/runs build/plots/nf doc/plots
+
+# README's results table, from the last signoff run of signoff/chotune.toml
+results:
+	tclsh doc/results_table.tcl build/signoff/chotune/spec/table.md README.md
 
 # every bench at five crossed corners, outside CI
 crossings: netlists layout

@@ -20,7 +20,10 @@ rbond_vss bond_vss 0 0.05
 iref board_vdd ibias 100u
 rref board_vdd ibias 1meg
 
-vband0 band0_drive 0 {b0*vdd}
+* The pins step from code b1 b0 to c1 c0 at tchange, with 1 ns edges; by
+* default they never step.
+.param c1={b1} c0={b0} tchange=1
+vband0 band0_drive 0 pwl(0 {b0*vdd} {tchange} {b0*vdd} {tchange+1n} {c0*vdd})
 rband0 band0_drive band0 1k
-vband1 band1_drive 0 {b1*vdd}
+vband1 band1_drive 0 pwl(0 {b1*vdd} {tchange} {b1*vdd} {tchange+1n} {c1*vdd})
 rband1 band1_drive band1 1k
