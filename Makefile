@@ -91,7 +91,8 @@ plots: netlists layout
 
 # README's results table, from the last signoff run of signoff/chotune.toml
 results:
-	tclsh doc/results_table.tcl build/signoff/chotune/spec/table.md README.md
+	tclsh doc/tables.tcl readme build/signoff/chotune/spec/table.md README.md
+	tclsh doc/tables.tcl datasheet build/signoff/chotune/spec/values.csv doc/datasheet.md
 
 # every bench at five crossed corners, outside CI
 crossings: netlists layout

@@ -310,16 +310,18 @@ if {[catch {
     }
     lappend figures [format "s21_error_db = %.4f" [rf::worst max $errors]]
 
-    # Two tones 20 MHz apart about 2.44 GHz in 2.4 GHz mode, 1 MHz bins. Each tone is
-    # 30 dB below the intercept that the two cubics give, so that the products stand
-    # well above the noise.
-    set tone_dbm [expr {round(10.0 * ($estimate(2g4) - 30.0)) / 10.0}]
-    lappend figures [format "two_tone_dbm = %.1f" $tone_dbm]
-    set samples [run_model two_tone 11 2.43e9 2.45e9 $tone_dbm 4000 100000]
-    set amplitudes [lmap frequency {2.43e9 2.45e9 2.41e9 2.47e9} {
-        model::bin_amplitude $samples $sample_hz $frequency
-    }]
-    lappend figures [format "iip3_dbm = %.3f" [model::two_tone_iip3_dbm $tone_dbm {*}$amplitudes]]
+    # Two tones 20 MHz apart about each band centre, 1 MHz bins. Each tone is 30 dB below
+    # the intercept that the two cubics give, so that the products stand well above the
+    # noise. The 2.4 GHz mode's figure is the row's.
+    foreach {mode code centre} {2g4 11 2.44e9 3g5 01 3.5e9 5g2 00 5.25e9} {
+        set tone_dbm [expr {round(10.0 * ($estimate($mode) - 30.0)) / 10.0}]
+        set tones [list [expr {$centre - 10e6}] [expr {$centre + 10e6}] [expr {$centre - 30e6}] [expr {$centre + 30e6}]]
+        set samples [run_model two_tone_$mode $code {*}[lrange $tones 0 1] $tone_dbm 4000 100000]
+        set amplitudes [lmap frequency $tones {model::bin_amplitude $samples $sample_hz $frequency}]
+        set name [expr {$mode eq "2g4" ? "iip3_dbm" : "iip3_dbm_$mode"}]
+        lappend figures [format "two_tone_dbm_%s = %.1f" $mode $tone_dbm] \
+            [format "%s = %.3f" $name [model::two_tone_iip3_dbm $tone_dbm {*}$amplitudes]]
+    }
 } message]} {
     puts stderr "model_bench: $message"
     exit 1

@@ -1,9 +1,29 @@
 # Design notes
 
-Design failures met while building Chotune, with their cause and fix, and the
-runs that the design record asks for. Block-level figures name the deck's
-stand-in for the rest of the LNA; whole-LNA figures name the bench and corner.
-All figures here are from schematics.
+## The design as built
+
+Chotune is an inductively degenerated cascode whose input match and drain tank
+are retuned by switched transistors, followed by a source follower into 50 ohm.
+Everything below the coils is drawn, and every row is judged on the drawn core
+extracted flat with its routing (capacitance only), between the lumped coils and
+pads, with the package model in the harness.
+
+| block | as built |
+|---|---|
+| coils (outside the core, Q = 10) | Lg 2.85 nH, Ls 0.45 nH, Ld 1.5 nH; 80 fF of pad on rf_in and rf_out |
+| input stage | M1 64 fingers of 2.5 um at about 5 mA; aux device M2 20 fingers through MS1 (60 fingers) with Caux 0.22 pF; Mcas 80 fingers, gate at vdd; Cdc 5.0 pF; Rg 46 kohm from vbias; hold resistors RL1 and Rh1 |
+| gate switch | C1 0.43 pF across Lg through MS2 (52 fingers); own 23 kohm gate rppd; switch node held at vdd/2 when off |
+| tank bank | C2 0.84 pF with MS3 (80 fingers); C3 1.54 pF with MS4 (120 fingers); de-Q branch RQ (rppd) and CQ 0.18 pF through MS5 (50 fingers) in 5.2 GHz mode; off drains held at vdd/2 |
+| output buffer | Msf 70 fingers of 2 um at 3.5 mA, sink Msnk (l = 0.5 um); Cout 6.1 pF; Rout 10 ohm rppd into rf_out |
+| bias | 100 uA into self-cascoded nmos mirrors, pmos outputs to a stacked M1 and Mcas replica (vbias) and a stacked follower and sink replica (vsink), each through a 49 kohm and 2 pF filter; level shifts RLS1 and RLS2 |
+| band decode | band0 and band1 with 122 kohm pull-downs; en_mid from band0, en_low from a skewed NAND of en_mid and band1, and their complements |
+| decoupling | 8.4 pF MIM undamped at each of the three vdd returns (CDI, CDT, CDO), four 8.4 pF MIMs each behind 10 ohm in the bias cell |
+
+The supply takes 11.4 to 12.9 mW at tt, depending on the pin code. The locked
+rows and where they stand are in the README's results table, and the model is
+described under Model below. The sections that follow keep each design failure
+with its cause and fix, in the order they were met. Values that a later step
+replaced are given with the final one in parentheses.
 
 ## Input match
 
@@ -11,12 +31,12 @@ All figures here are from schematics.
 S11 at 5.25 GHz reached only -8 dB, with its minimum at 4.2 GHz. About 170 fF
 at g1 does not return through Ls (M1's Cgd and Cgb, the off M2, Caux in series
 with the junctions at M2's source, the g1 wiring), so gm Ls / C_in came out
-small. Ls went to 0.8 nH, M1 to 64 fingers and Lg to 2.85 nH.
+small. Ls went to 0.8 nH (now 0.45 nH), M1 to 64 fingers and Lg to 2.85 nH.
 
 **NF at 2.44 GHz of 4.4 to 4.6 dB at ss_hot.** C1 was first tuned for the best
 S11 at tt (about 0.70 pF, an Lg boost k of 1.87). The coil and switch loss grow
 as k squared, and the cap_cmim wcs corner pulls the centre further down at
-ss_hot. C1 was cut to 544 fF so that the tt match sits high, which gave 3.57 dB
+ss_hot. C1 was cut to 544 fF (now 0.43 pF) so that the tt match sits high, which gave 3.57 dB
 (input-stage deck with a 2 nH and 150 ohm stand-in tank).
 
 **More aux ratio made noise worse.** Raising Caux by 1.45 times, to take more of
@@ -43,18 +63,20 @@ first estimate.
 capacitance put the tank at 4.73 GHz (tank impedance read with a test current
 into tank, whole LNA, tt). The branch was redesigned for 374 ohm and about
 50 fF in parallel (264 ohm rppd and 0.18 pF in series), and C2 went from
-0.74 to 0.66 pF. The tank now peaks at 5.31, 3.50 and 2.44 GHz with 209, 269
-and 178 ohm, and S21 at 5.25 GHz rose to 14.6 dB at tt and 13.7 dB at ss_hot.
+0.74 to 0.66 pF (now 0.84 pF, with Ld at 1.5 nH). The tank then peaked at 5.31, 3.50 and 2.44 GHz with 209, 269
+and 178 ohm, and S21 at 5.25 GHz rose to 14.6 dB at tt and 13.7 dB at ss_hot
+(schematic, before the package and extraction).
 
 **Bias replica ratio.** With M1 at 64 fingers, the 6-finger replica had to
 carry 469 uA instead of 362.5 uA for 5 mA in M1. The pmos output went to 76
-fingers (475 uA, M1 at about 5.07 mA). The bias, replicas and decoder then
+fingers (now 78), 475 uA with M1 at about 5.07 mA. The bias, replicas and decoder then
 draw about 0.7 mA against a 0.6 mA budget, which we accept to keep M1's
-mismatch under 4%. Supply power stays at 12.2 mW or less against 15 mW.
+mismatch under 4%. Supply power stayed at 12.2 mW or less against 15 mW (now 13.3 mW at the worst
+mismatch sample, with the follower at 3.5 mA).
 
 ## Tank and output buffer
 
-**5.2 GHz tank centred at 6.57 GHz.** With Ld = 2 nH the tank needs about
+**5.2 GHz tank centred at 6.57 GHz.** With Ld = 2 nH (now 1.5 nH) the tank needs about
 460 fF at 5.25 GHz, and the fixed loads (cascode drain, follower gate, wiring,
 off bank switches) came to about 290 fF. The de-Q branch was made a series RC
 (92 ohm and 0.45 pF) that adds about 140 fF as well as the loss, and C2 and C3
@@ -67,8 +89,8 @@ sits at vdd/2 and the worst case fell to 0.98 V (block deck, ideal
 transconductor standing in for the input stage).
 
 **S22 of -9.9 dB at 2.44 GHz at ff_cold.** A 3.2 pF Cout and an 80 um follower
-left too much reactance in the output. Cout went to 4.1 pF and the follower to
-100 um, which gave -10.3 dB in the same block deck.
+left too much reactance in the output. Cout went to 4.1 pF (now 6.1 pF) and the follower to
+100 um (now 140 um), which gave -10.3 dB in the same block deck.
 
 ## Bias and decoder
 
@@ -79,8 +101,8 @@ self-cascoded stacks, and the copy is within 1%.
 
 **Replica mismatch near 4%.** A 1:20 M1 replica drawn as one instance gave
 about 4% sigma on M1's current, most of it from the per-instance spread of
-channel length. The replica is now 6 fingers as three 2-finger instances at
-362.5 uA, the largest that the 0.6 mA budget allows, and gave 3.7% over seeds
+channel length. The replica is 6 fingers as three 2-finger instances at
+362.5 uA (now 475 uA, for M1 at 64 fingers), the largest that the 0.6 mA budget allows, and gave 3.7% over seeds
 1 to 20 (block deck with a real M1 and Mcas as load).
 
 **Sink replica at the wrong drain voltage.** As a plain diode the Msnk replica
@@ -341,9 +363,9 @@ locked row held at all nine corners. The tightest new cases were:
 | S11 at 5.25 GHz | -8.95 dB | ss with res bcs and cap wcs | -9.27 dB (ss_hot) |
 | NF at 5.25 GHz | 4.28 dB | ss with res bcs and cap wcs | 4.20 dB (ss_hot) |
 
-The rows that were already unmet stayed unmet: the blocker row (1.92 to
-2.48 V, worst at ff_cold, 2.47 V at ss_cold_high) and S22 at 5.25 GHz
-(stretch, -8.51 dB at ff_cold). The model row is not built. The 2.44 GHz
+The rows that were already unmet stayed unmet. The blocker row read 1.92 to
+2.48 V (worst at ff_cold, 2.47 V at ss_cold_high), and S22 at 5.25 GHz
+(stretch) -8.51 dB at ff_cold. The model row was built after this run. The 2.44 GHz
 match at ss with cap bcs, 0.22 dB inside its limit, is the thinnest margin
 of the design. The crossing configuration has no pending list of its own, so
 its verdict is SIGNOFF FAIL on those three rows.
