@@ -16,7 +16,7 @@ set num_threads=1
 save v(band0_ramp) v(vss) v(xdut.xcore.en_mid) v(xdut.xcore.en_low)
 dc vfraction 0 1 0.0005
 
-* en_low may never lead en_mid: the Lg capacitor without the aux path mismatches 2.44 GHz
+* en_low may never lead en_mid, because the Lg capacitor without the aux path mismatches 2.44 GHz
 let mid = v(xdut.xcore.en_mid) - v(vss)
 let low = v(xdut.xcore.en_low) - v(vss)
 let supply = vecmax(v(band0_ramp))

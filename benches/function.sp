@@ -3,7 +3,7 @@
 .include benches/harness.spice
 .param b1=0 b0=0 ftone=5.25e9
 
-* -30 dBm available from 50 ohm is 20 mV of EMF, peak; the blocker case sets 200 mV (-10 dBm)
+* -30 dBm available from 50 ohm is 20 mV of EMF, peak, and the blocker case sets 200 mV (-10 dBm)
 .param emf=20m
 vin source 0 dc 0 sin(0 {emf} {ftone})
 rsource source rf_in 50

@@ -1,12 +1,12 @@
 * gate_switch_ron: series resistance of the on branch and capacitance left across Lg when off
 vhigh high 0 {vdd}
 
-* on: gate high through Rs2, switch node held at 0 V
+* switch on, gate high through Rs2 and switch node held at 0 V
 vdrive rf_in 0 dc 0 ac 1
 vsense lg_b 0 0
 xon rf_in lg_b high 0 0 gate_switch
 
-* off: gate low, switch node held at vdd/2
+* switch off, gate low and switch node held at vdd/2
 vdrive_off rf_in_off 0 dc 0 ac 1
 vsense_off lg_b_off 0 0
 xoff rf_in_off lg_b_off 0 high 0 gate_switch

@@ -1,5 +1,4 @@
-* Chotune bench harness: board supply, package, bias current and band pins
-* b0 and b1 set the pin code (0 or 1); vdd comes from the corner.
+* Chotune bench harness, from the board supply to the chip's pins
 .param lsupply=1n lvss=0.2n
 
 * board supply, decoupled off chip
@@ -20,8 +19,8 @@ rbond_vss bond_vss 0 0.05
 iref board_vdd ibias 100u
 rref board_vdd ibias 1meg
 
-* The pins step from code b1 b0 to c1 c0 at tchange, with 1 ns edges; by
-* default they never step.
+* band pins at code b1 b0, stepping to c1 c0 at tchange with 1 ns edges
+* (by default never)
 .param c1={b1} c0={b0} tchange=1
 vband0 band0_drive 0 pwl(0 {b0*vdd} {tchange} {b0*vdd} {tchange+1n} {c0*vdd})
 rband0 band0_drive band0 1k

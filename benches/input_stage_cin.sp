@@ -2,12 +2,12 @@
 vsupply vdd 0 {vdd}
 vgate bias 0 0.65
 
-* 5.2 GHz mode: aux path off
+* 5.2 GHz mode, aux path off
 vdrive_off lg_off 0 dc 0 ac 1
 vtank_off tank_off vdd 0
 xoff lg_off 0 tank_off bias 0 vdd vdd 0 input_stage
 
-* 3.5 GHz mode: aux path on
+* 3.5 GHz mode, aux path on
 vdrive_on lg_on 0 dc 0 ac 1
 vtank_on tank_on vdd 0
 xon lg_on 0 tank_on bias vdd 0 vdd 0 input_stage

@@ -17,7 +17,7 @@ set num_threads=1
 set sqrnoise
 noise v(rf_out) vin lin 2 3.5e9 3.501e9 1
 setplot noise1
-* sqrnoise: the spectrum is already in V^2/Hz
+* with sqrnoise the spectrum is already in V^2/Hz
 let excess = inoise_spectrum[0]
 let factor = 1 + excess / (4 * 1.380649e-23 * 290 * 50)
 let nf = 10 * log10(factor)

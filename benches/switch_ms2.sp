@@ -1,7 +1,7 @@
 * switch_ms2: on-resistance of the Lg capacitor switch and what it leaves across Lg when off
 vhigh high 0 {vdd}
 
-* on: C1 branch driven from rf_in, lg_b grounded through a sense source
+* switch on, C1 branch driven from rf_in and lg_b grounded through a sense source
 vdrive rf_in 0 dc 0 ac 1
 vsense lg_b 0 0
 xon rf_in lg_b high 0 0 gate_switch

@@ -1,11 +1,11 @@
-# Chotune core: the six drawn cells placed and wired in one top cell
-#
+# Chotune core, the six drawn cells placed and wired in one top cell
+
+source [file join [file dirname [info script]] common.tcl]
+
 # Each child is read from its own GDS after `gds readonly true`, and the core's
 # GDS is written in the same session, so the children's cells are copied byte
 # for byte. Their rppd EXTBlock hints (111/0) survive that way, and no child
 # .mag is read or rewritten.
-
-source [file join [file dirname [info script]] common.tcl]
 
 set children {gate_switch input_stage tank_bank output_buffer bias band_decode}
 

@@ -99,7 +99,7 @@ proc pad_link {from to} {
     rect metal2 [expr {min($x1, $x2) - 0.18}] [expr {$y - 0.25}] [expr {max($x1, $x2) + 0.18}] [expr {$y + 0.25}]
 }
 
-# onto the 5 nm grid; Magic has its own command named snap
+# onto the 5 nm grid (Magic has its own command named snap)
 proc grid_snap {value} {
     expr {round($value / 0.005) * 0.005}
 }

@@ -8,7 +8,7 @@ set c3_side 32.0            ;# 1.54 pF, with C2 the tank at 2.44 GHz
 set cq_side 11.0            ;# 0.18 pF, with RQ keeps mu above 1 at ff_cold in 5.2 GHz mode
 set cdt_side 75.0           ;# 8.4 pF, the largest single MIM the deck allows
 set ms3_fingers 80          ;# 160 um, Ron 6 ohm at ss_hot
-set ms4_fingers 120         ;# 240 um, Ron 4.2 ohm at ss_hot: bank Q above 9 with the 1.54 pF C3
+set ms4_fingers 120         ;# 240 um, Ron 4.2 ohm at ss_hot, so the bank Q stays above 9 with the 1.54 pF C3
 set ms5_fingers 50          ;# 100 um, Ron 10 ohm, small next to RQ
 set finger_width 2.0
 set gate_length 0.13

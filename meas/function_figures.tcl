@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
-# Transient gain of each pin code at its band centre, and the worst of the four:
-# function_figures.tcl DIR reads DIR/source_CODE.txt and DIR/out_CODE.txt (time, volts)
-# and the band centres, stop times, headroom and device voltage lines of DIR/run.log.
+# Figures of the function bench (function_figures.tcl DIR)
 source [file join [file dirname [info script]] rf.tcl]
 source [file join [file dirname [info script]] worst_of.tcl]
 
@@ -18,6 +16,9 @@ proc code_gain_db {folder code frequency stop cycles} {
     return [expr {20.0 * log10(2.0 * $out / $emf)}]
 }
 
+# The gain of each pin code at its band centre from source_CODE.txt and out_CODE.txt,
+# the worst of the four, and the centre, stop time, headroom and device voltage lines
+# of run.log, all in the run folder
 proc function_figures {folder cycles} {
     set log [file join $folder run.log]
     set figures [dict merge [rf::log_figures $log centre_hz_*] [rf::log_figures $log stop_s_*]]

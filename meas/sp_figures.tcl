@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
-# Figures of one S-parameter sweep: sp_figures.tcl FILE POINTS START_HZ STOP_HZ CENTRE_HZ ?REJECT_HZ?
-# POINTS START_HZ STOP_HZ repeat the deck's "sp lin" line, and the file must hold exactly that sweep.
+# Figures of one S-parameter sweep (sp_figures.tcl FILE POINTS START_HZ STOP_HZ CENTRE_HZ ?REJECT_HZ?)
 source [file join [file dirname [info script]] rf.tcl]
 
 if {[llength $argv] ni {5 6}} {
@@ -16,6 +15,7 @@ if {[catch {
     if {![string is digit -strict $points] || $points < 2} {
         error "point count '$points' is not a whole number above 1"
     }
+    # The file must hold exactly the deck's "sp lin" sweep.
     set rows [rf::read_sparams $path]
     rf::check_sweep $rows $points $start $stop
     set s21 [rf::db_at $rows 2 $centre]

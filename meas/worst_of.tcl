@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
-# Worst of the four pin codes: worst_of.tcl LOG PREFIX min|max FIGURE
-# reads PREFIX_00, PREFIX_01, PREFIX_11 and PREFIX_10 from the log and prints FIGURE = worst.
+# Worst of the four pin codes' PREFIX_CODE figures in a log (worst_of.tcl LOG PREFIX min|max FIGURE)
 source [file join [file dirname [info script]] rf.tcl]
 
 proc worst_of_codes {path prefix sense} {

@@ -1,4 +1,4 @@
-* Chotune core: the six leaf cells as they will be drawn
+* Chotune core, the six leaf cells as drawn
 
 .subckt chotune_core rf_in lg_b src tank rf_out band0 band1 ibias vdd vss
 xdecode band0 band1 en_mid en_mid_b en_low en_low_b vdd vss band_decode

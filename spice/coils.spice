@@ -1,7 +1,7 @@
 * Chotune lumped coil model
-* L in series with Rs, Rp across both, with Rs = 1.047e9*L and Rp = 4.83e11*L:
-* Q = 10 at 2.44 and 5.25 GHz, 10.7 at 3.5 GHz. The resistors stand for the
-* coil's loss and make thermal noise at the circuit temperature.
+
+* L with Rs in series and Rp across both gives Q = 10 at 2.44 and 5.25 GHz
+* and 10.7 at 3.5 GHz. The resistors carry the coil's loss and its thermal noise.
 
 .subckt coil a b l=1n
 lcoil a mid {l}
