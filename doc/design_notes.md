@@ -305,6 +305,39 @@ topology and stays on the pending list with its best figure. On the
 extracted core at tt the largest voltage is 2.23 V (Mcas drain to bulk, in
 3.5 GHz mode).
 
+## Model
+
+The model bench fits a biquad per pin code to |S21| within 10% of the band
+centre. 1/|S21|^2 of a bandpass biquad is linear in 1, (f/fc)^2 and (fc/f)^2, so
+the fit is one linear least-squares solve. The 5.2 GHz response peaks at 4.96 GHz
+at tt, below its band centre, so that mode's fit reads 0.14 dB low at 5.25 GHz,
+and with the sampled biquad the model's S21 lies within 0.19 to 0.22 dB of the
+transistors' at every band centre and corner (model bench, extracted core).
+
+**IIP3 of +20 dBm from the input devices' cubic.** The DC sweep of the input
+devices (gate forced, drain current read through Ld) gives a3 of only
+-2.7 mA/V^3 at tt, because the bias of 0.64 V sits close to where a3 changes
+sign, so the cubic alone put IIP3 at 20 dBm. The transistors' own two-tone test
+(two_tone record, 2.43 and 2.45 GHz) gives -7.8 dBm at tt and -6.7 dBm at ss_hot,
+at both -25 and -15 dBm a tone. Two effects were missing. The first is
+second-order mixing: a2 is 0.136 A/V^2, and the products at the difference and
+at twice the centre return to vgs through the source and gate networks. The bench
+reads that closed-loop transimpedance from AC runs with a current injected
+across the input devices (0.75 ohm at 20 MHz and 6.0 ohm at 4.88 GHz), which
+took the input side to +4.7 dBm. The second, and the larger, is the follower. A
+DC sweep of the tank voltage with the follower driving its load through Rout
+gives a gain of 0.497 and b3 of -0.19 V/V^3, which alone gives -4.5 dBm referred
+to the input. With both cubics the model reads -5.3 dBm at tt, 2.5 dB above the
+transistors. The rest of the gap is not traced. The follower's swing at RF
+(Cout and its gate capacitance) and the cascode under the tank's swing are not in
+the quasi-static sweeps.
+
+**Band change.** With the band pins stepped from 2.4 to 5.2 GHz mode (1 ns edges
+through 1 kohm) under a -30 dBm tone at 5.25 GHz, the output settles within 1 dB
+of its final amplitude 15.2 ns after the step at tt, ss_hot and ff_cold and
+11.4 ns at ss_cold (band_change record, extracted core, windows of 10 cycles). The switch gates behind their
+23 kohm rppd set that time.
+
 ## Band decode
 
 **Two thresholds on band0.** en_mid came from band0 through two inverters and
