@@ -85,11 +85,12 @@ records: netlists layout
 # the datasheet's plots, from their own runs at tt, ss_hot and ff_cold
 plots: netlists layout
 	signoff sim signoff/chotune.toml sp_2g4 sp_3g5 sp_5g2 sp_5g2_alt model --corner tt,ss_hot,ff_cold \
-	    --out build/plots/runs -j 4
+	    --samples 0 --out build/plots/runs -j 4
 	signoff sim benches/plots.toml nf_sweep --corner tt,ss_hot,ff_cold --out build/plots/nf -j 4
 	tclsh doc/plots.tcl build/plots/runs build/plots/nf doc/plots
 
-# README's results table, from the last signoff run of signoff/chotune.toml
+# the results tables of README and the datasheet, from the last signoff run of
+# signoff/chotune.toml
 results:
 	tclsh doc/tables.tcl readme build/signoff/chotune/spec/table.md README.md
 	tclsh doc/tables.tcl datasheet build/signoff/chotune/spec/values.csv doc/datasheet.md

@@ -4,12 +4,13 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=tank}
-C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=rf_out}
-C {devices/ipin.sym} -400 -260 0 0 {name=p3 lab=vsink}
-C {devices/iopin.sym} -400 -240 0 0 {name=p4 lab=vdd}
-C {devices/iopin.sym} -400 -220 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=Msf
+C {devices/ipin.sym} 100 -120 0 0 {name=p1 lab=tank}
+C {devices/iopin.sym} 760 200 0 0 {name=p2 lab=rf_out}
+C {devices/ipin.sym} 100 60 0 0 {name=p3 lab=vsink}
+C {devices/iopin.sym} 1200 -70 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} 1200 70 0 0 {name=p5 lab=vss}
+T {source follower} 80 -250 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -120 0 0 {name=Msf
 l=0.13u
 w=140u
 ng=70
@@ -17,13 +18,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -180 0 1 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} -20 -150 0 0 {name=l2 lab=tank}
-C {devices/lab_pin.sym} 20 -120 0 1 {name=l3 lab=src}
-C {devices/lab_pin.sym} 20 -150 0 1 {name=l4 lab=vss}
-T {gm + gmb 38 mS at 3.5 mA, wide so VGS
-stays near 0.75 V at ss_cold} 130 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 50 0 0 {name=Msnk
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=Msnk
 l=0.5u
 w=140u
 ng=70
@@ -31,34 +26,32 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 20 0 1 {name=l5 lab=src}
-C {devices/lab_pin.sym} -20 50 0 0 {name=l6 lab=vsink}
-C {devices/lab_pin.sym} 20 80 0 1 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 20 50 0 1 {name=l8 lab=vss}
-T {bias replica unit: 70 fingers of 2u/0.5u,
-50 uA each, 3.5 mA at tt} 130 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -150 0 0 {name=Cout
+N 100 -120 180 -120 {lab=tank}
+N 100 60 180 60 {lab=vsink}
+N 220 -150 220 -170 {lab=vdd}
+C {devices/lab_pin.sym} 220 -170 0 0 {name=l1 lab=vdd}
+N 220 -120 290 -120 {lab=vss}
+C {devices/lab_pin.sym} 290 -120 0 1 {name=l2 lab=vss}
+N 220 -90 220 -30 {lab=src}
+N 220 -30 220 30 {lab=src}
+N 220 -30 700 -30 {lab=src}
+C {devices/lab_wire.sym} 460 -30 0 0 {name=l3 lab=src}
+N 220 60 220 90 {lab=vss}
+N 220 90 220 130 {lab=vss}
+C {devices/lab_pin.sym} 220 130 0 0 {name=l4 lab=vss}
+T {gm + gmb 38 mS at 3.5 mA, wide so VGS
+stays near 0.75 V at ss_cold} 350 -140 0 0 0.2 0.2 {}
+T {70 replica fingers of 2u/0.5u at 50 uA each
+give 3.5 mA at tt} 320 45 0 0 0.2 0.2 {}
+T {output coupling} 640 -250 0 0 0.35 0.35 {}
+C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=Cout
 model=cap_cmim
 w=64e-6
 l=64e-6
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 400 -180 0 0 {name=l9 lab=src}
-C {devices/lab_pin.sym} 400 -120 0 0 {name=l10 lab=out_plate}
-T {6.1 pF, 11 ohm at 2.44 GHz: holds mu above 1
-at 0.1 GHz and S22 below -10 dB} 450 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -150 0 0 {name=CDO
-model=cap_cmim
-w=75e-6
-l=75e-6
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 800 -180 0 1 {name=l101 lab=vdd}
-C {devices/lab_pin.sym} 800 -120 0 1 {name=l102 lab=vss}
-T {supply decoupling at the follower drain, 8.4 pF} 760 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=Rout
+C {sg13g2_pr/rppd.sym} 700 130 0 0 {name=Rout
 w=20e-6
 l=0.5e-6
 model=rppd
@@ -67,6 +60,22 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 400 70 0 1 {name=l111 lab=out_plate}
-C {devices/lab_pin.sym} 400 130 0 1 {name=l112 lab=rf_out}
-T {10 ohm toward the pad: keeps mu above 1 with up to 0.25 nH of vss bond wire} 360 150 0 0 0.2 0.2 {}
+N 700 30 700 100 {lab=out_plate}
+C {devices/lab_pin.sym} 700 65 0 1 {name=l5 lab=out_plate}
+N 700 160 700 200 {lab=rf_out}
+N 700 200 760 200 {lab=rf_out}
+T {6.1 pF (11 ohm at 2.44 GHz) holds mu above 1
+at 0.1 GHz and S22 below -10 dB} 810 -25 0 0 0.2 0.2 {}
+T {10 ohm toward the pad keeps mu above 1
+with up to 0.25 nH of vss bond wire} 850 105 0 0 0.2 0.2 {}
+T {decoupling} 1160 -250 0 0 0.35 0.35 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CDO
+model=cap_cmim
+w=75e-6
+l=75e-6
+m=1
+spiceprefix=X
+}
+N 1200 -30 1200 -70 {lab=vdd}
+N 1200 30 1200 70 {lab=vss}
+T {supply decoupling at the follower drain, 8.4 pF} 1310 -10 0 0 0.2 0.2 {}
