@@ -4,16 +4,20 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C1
+T {Chotune gate coil switch} 0 -420 0 0 0.4 0.4 {}
+T {gate capacitor switch} 160 -330 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -200 0 0 {name=C1
 model=cap_cmim
 w=17.0e-6
 l=17.0e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -330 0 0 {name=l1 lab=rf_in}
-C {devices/lab_pin.sym} 0 -270 0 0 {name=l2 lab=sw}
-T {0.43 pF across Lg with MS2 on. Small, because the coil and switch loss grow as k squared} 40 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=MS2
+N 160 -260 300 -260 {lab=rf_in}
+N 300 -260 300 -230 {lab=rf_in}
+T {0.43 pF across Lg with MS2 on.
+Small, because the coil and switch
+loss grow as k squared} 430 -232 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 0 {name=MS2
 l=0.13u
 w=130u
 ng=52
@@ -21,12 +25,19 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l3 lab=sw}
-C {devices/lab_pin.sym} -40 0 0 0 {name=l4 lab=ms2_g}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l5 lab=lg_b}
-C {devices/lab_pin.sym} 0 0 0 0 {name=l6 lab=vss}
-T {7.7 ohm at ss_hot as drawn, leaves 46 fF across Lg when off} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=Rs2
+N 300 -170 300 -100 {lab=sw}
+N 300 -100 300 -30 {lab=sw}
+N 300 -100 800 -100 {lab=sw}
+C {devices/lab_wire.sym} 400 -100 0 0 {name=l1 lab=sw}
+N 300 0 370 0 {lab=vss}
+C {devices/lab_pin.sym} 370 0 0 1 {name=l2 lab=vss}
+T {7.7 ohm at ss_hot as drawn
+leaves 46 fF across Lg when off} 420 -40 0 0 0.2 0.2 {}
+T {gate feed} 20 200 0 0 0.3 0.3 {}
+N 260 0 160 0 {lab=ms2_g}
+N 160 0 160 250 {lab=ms2_g}
+C {devices/lab_wire.sym} 240 0 0 0 {name=l3 lab=ms2_g}
+C {sg13g2_pr/rppd.sym} 160 280 0 0 {name=Rs2
 w=0.5e-6
 l=45e-6
 model=rppd
@@ -35,10 +46,12 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 1000 -30 0 0 {name=l7 lab=ms2_g}
-C {devices/lab_pin.sym} 1000 30 0 0 {name=l8 lab=en_low}
-T {23 kohm gate resistor of its own, so the off gate floats at RF} 1040 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 -300 0 0 {name=Rh2
+N 160 310 160 350 {lab=en_low}
+N 160 350 60 350 {lab=en_low}
+T {23 kohm gate resistor of its own
+so the off gate floats at RF} 310 260 0 0 0.2 0.2 {}
+T {switch node hold} 760 -330 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 800 -160 2 1 {name=Rh2
 w=0.5e-6
 l=45e-6
 model=rppd
@@ -47,10 +60,16 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 1000 -330 0 0 {name=l9 lab=sw}
-C {devices/lab_pin.sym} 1000 -270 0 0 {name=l10 lab=en_low_b}
-T {switch node high when off, at 0 V when on} 1040 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=Rdc
+N 800 -190 800 -260 {lab=en_low_b}
+N 800 -260 660 -260 {lab=en_low_b}
+N 800 -130 800 -100 {lab=sw}
+T {switch node high when off and at 0 V when on} 820 -230 0 0 0.2 0.2 {}
+T {lg_b DC return} 520 60 0 0 0.3 0.3 {}
+N 300 30 300 120 {lab=lg_b}
+N 300 120 560 120 {lab=lg_b}
+N 560 120 760 120 {lab=lg_b}
+N 560 120 560 150 {lab=lg_b}
+C {sg13g2_pr/rppd.sym} 560 180 0 0 {name=Rdc
 w=0.5e-6
 l=90e-6
 model=rppd
@@ -59,16 +78,13 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 1000 270 0 0 {name=l11 lab=lg_b}
-C {devices/lab_pin.sym} 1000 330 0 0 {name=l12 lab=vss}
-T {47 kohm, holds lg_b, Lg and rf_in at 0 V} 1040 230 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -500 -300 0 0 {name=p1 lab=rf_in}
-C {devices/iopin.sym} -500 -280 0 0 {name=p2 lab=lg_b}
-C {devices/ipin.sym} -500 -260 0 0 {name=p3 lab=en_low}
-C {devices/ipin.sym} -500 -240 0 0 {name=p4 lab=en_low_b}
-C {devices/iopin.sym} -500 -220 0 0 {name=p5 lab=vss}
-T {Chotune gate coil switch} -500 -400 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 2000 -300 0 0 {name=Rl2
+T {47 kohm that holds lg_b, Lg and rf_in at 0 V} 700 160 0 0 0.2 0.2 {}
+C {devices/iopin.sym} 160 -260 0 1 {name=p1 lab=rf_in}
+C {devices/iopin.sym} 760 120 0 0 {name=p2 lab=lg_b}
+C {devices/ipin.sym} 60 350 0 0 {name=p3 lab=en_low}
+C {devices/ipin.sym} 660 -260 0 0 {name=p4 lab=en_low_b}
+C {devices/iopin.sym} 560 210 0 1 {name=p5 lab=vss}
+C {sg13g2_pr/rppd.sym} 800 -40 0 0 {name=Rl2
 w=0.5e-6
 l=45e-6
 model=rppd
@@ -77,6 +93,6 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 2000 -330 0 1 {name=l101 lab=sw}
-C {devices/lab_pin.sym} 2000 -270 0 1 {name=l102 lab=vss}
-T {with Rh2 holds an off switch node at vdd/2} 1960 -250 0 0 0.2 0.2 {}
+N 800 -100 800 -70 {lab=sw}
+C {devices/lab_pin.sym} 800 -10 0 0 {name=l4 lab=vss}
+T {holds an off switch node at vdd/2 with Rh2} 820 15 0 0 0.2 0.2 {}

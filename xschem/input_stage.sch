@@ -4,7 +4,13 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Mcas
+T {Chotune input stage with switched aux path} -100 -440 0 0 0.4 0.4 {}
+T {input coupling and bias} -100 -340 0 0 0.3 0.3 {}
+T {main path and cascode} 480 -340 0 0 0.3 0.3 {}
+T {switched aux path} 820 -340 0 0 0.3 0.3 {}
+T {aux_s hold} 1200 -340 0 0 0.3 0.3 {}
+T {decoupling} 1560 -340 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=Mcas
 l=0.13u
 w=200u
 ng=80
@@ -12,12 +18,19 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -330 0 0 {name=l1 lab=tank}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=vdd}
-C {devices/lab_pin.sym} 20 -270 0 0 {name=l3 lab=cas}
-C {devices/lab_pin.sym} 20 -300 0 0 {name=l4 lab=vss}
-T {cascode, 80 unit fingers as the bias replica assumes, 130 fF on tank} 60 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
+N 620 -230 620 -300 {lab=tank}
+N 620 -300 700 -300 {lab=tank}
+N 580 -200 520 -200 {lab=vdd}
+C {devices/lab_pin.sym} 520 -200 0 0 {name=l1 lab=vdd}
+N 620 -200 690 -200 {lab=vss}
+C {devices/lab_pin.sym} 690 -200 0 1 {name=l2 lab=vss}
+T {Cascode with 80 unit fingers, as the bias replica assumes.
+It puts 130 fF on tank} 700 -262 0 0 0.2 0.2 {}
+N 620 -170 620 -100 {lab=cas}
+N 620 -100 620 -30 {lab=cas}
+N 620 -100 900 -100 {lab=cas}
+C {devices/lab_wire.sym} 720 -100 0 0 {name=l3 lab=cas}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M1
 l=0.13u
 w=160u
 ng=64
@@ -25,12 +38,17 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l5 lab=cas}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=g1}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l7 lab=src}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
-T {main, 64 unit fingers (2.5u) carry 5 mA at tt for 44 mS. Fewer than 80 fingers give more real part per nH of Ls} 60 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M2
+N 200 0 580 0 {lab=g1}
+C {devices/lab_wire.sym} 420 0 0 0 {name=l4 lab=g1}
+N 620 0 690 0 {lab=vss}
+C {devices/lab_pin.sym} 690 0 0 1 {name=l5 lab=vss}
+N 620 30 620 400 {lab=src}
+N 620 400 900 400 {lab=src}
+N 560 400 620 400 {lab=src}
+T {Main device. 64 unit fingers (2.5u) carry
+5 mA at tt for 44 mS. Fewer than 80 fingers
+give more real part per nH of Ls} 340 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=M2
 l=0.13u
 w=50u
 ng=20
@@ -38,12 +56,21 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -30 0 0 {name=l9 lab=cas}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l10 lab=g1}
-C {devices/lab_pin.sym} 1020 30 0 0 {name=l11 lab=aux_s}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l12 lab=vss}
-T {aux, 20 unit fingers carry 1.45 mA for 13 mS when on} 1060 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MS1
+N 900 -100 900 -30 {lab=cas}
+N 760 50 760 0 {lab=g1}
+N 760 0 860 0 {lab=g1}
+C {devices/lab_wire.sym} 830 0 0 0 {name=l6 lab=g1}
+N 900 0 990 0 {lab=vss}
+C {devices/lab_pin.sym} 990 0 0 1 {name=l7 lab=vss}
+N 900 30 900 130 {lab=aux_s}
+N 900 130 900 170 {lab=aux_s}
+N 760 110 760 130 {lab=aux_s}
+N 760 130 900 130 {lab=aux_s}
+N 900 130 1250 130 {lab=aux_s}
+C {devices/lab_wire.sym} 1010 130 0 0 {name=l8 lab=aux_s}
+T {Aux device. 20 unit fingers
+carry 1.45 mA for 13 mS when on} 1040 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 200 0 1 {name=MS1
 l=0.13u
 w=150u
 ng=60
@@ -51,21 +78,23 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 270 0 0 {name=l13 lab=aux_s}
-C {devices/lab_pin.sym} 980 300 0 0 {name=l14 lab=ms1_g}
-C {devices/lab_pin.sym} 1020 330 0 0 {name=l15 lab=src}
-C {devices/lab_pin.sym} 1020 300 0 0 {name=l16 lab=vss}
-T {aux switch, 6.2 ohm at ss_hot. A wider one adds off capacitance at g1} 1060 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=Caux
+N 940 200 1000 200 {lab=ms1_g}
+N 1000 200 1000 240 {lab=ms1_g}
+C {devices/lab_wire.sym} 990 200 0 0 {name=l9 lab=ms1_g}
+N 900 200 830 200 {lab=vss}
+C {devices/lab_pin.sym} 830 200 0 0 {name=l10 lab=vss}
+N 900 230 900 400 {lab=src}
+T {Aux switch, 6.2 ohm at ss_hot.
+A wider one adds off capacitance at g1} 640 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 760 80 0 0 {name=Caux
 model=cap_cmim
 w=12.0e-6
 l=12.0e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -330 0 0 {name=l17 lab=g1}
-C {devices/lab_pin.sym} 1000 -270 0 0 {name=l18 lab=aux_s}
-T {0.22 pF, 3.5 GHz match centred on the extracted LNA} 1040 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=Rs1
+T {0.22 pF centres the 3.5 GHz match
+on the extracted LNA} 640 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 270 0 0 {name=Rs1
 w=0.5e-6
 l=45e-6
 model=rppd
@@ -74,10 +103,11 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 2000 270 0 0 {name=l19 lab=ms1_g}
-C {devices/lab_pin.sym} 2000 330 0 0 {name=l20 lab=en_mid}
-T {23 kohm gate resistor of its own, so the off gate floats at RF} 2040 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=Rh1
+N 1000 300 1000 360 {lab=en_mid}
+N 1000 360 1060 360 {lab=en_mid}
+T {23 kohm gate resistor of its own
+so the off gate floats at RF} 1150 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1250 70 2 1 {name=Rh1
 w=0.5e-6
 l=45e-6
 model=rppd
@@ -86,19 +116,21 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 2000 -30 0 0 {name=l21 lab=aux_s}
-C {devices/lab_pin.sym} 2000 30 0 0 {name=l22 lab=en_mid_b}
-T {with RL1 holds aux_s at vdd/2 while the aux path is off} 2040 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -1000 0 0 0 {name=Cdc
+N 1250 100 1250 130 {lab=aux_s}
+N 1250 40 1250 -40 {lab=en_mid_b}
+N 1250 -40 1150 -40 {lab=en_mid_b}
+T {holds aux_s at vdd/2 with RL1 while the aux path is off} 1265 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 60 0 0 {name=Cdc
 model=cap_cmim
 w=57.7e-6
 l=57.7e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} -1000 -30 0 0 {name=l23 lab=g1}
-C {devices/lab_pin.sym} -1000 30 0 0 {name=l24 lab=lg_b}
-T {5 pF DC block, bottom plate on lg_b} -960 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1000 300 0 0 {name=Rg
+N 200 30 200 0 {lab=g1}
+N 200 90 200 220 {lab=lg_b}
+N 200 220 0 220 {lab=lg_b}
+T {5 pF DC block with its bottom plate on lg_b} 215 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -40 -100 2 1 {name=Rg
 w=0.5e-6
 l=90e-6
 model=rppd
@@ -107,19 +139,21 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} -1000 270 0 0 {name=l25 lab=g1}
-C {devices/lab_pin.sym} -1000 330 0 0 {name=l26 lab=vbias}
-T {47 kohm bias feed, under 0.4 % of the output noise} -960 230 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -2400 -300 0 0 {name=p1 lab=lg_b}
-C {devices/iopin.sym} -2400 -280 0 0 {name=p2 lab=src}
-C {devices/iopin.sym} -2400 -260 0 0 {name=p3 lab=tank}
-C {devices/ipin.sym} -2400 -240 0 0 {name=p4 lab=vbias}
-C {devices/ipin.sym} -2400 -220 0 0 {name=p5 lab=en_mid}
-C {devices/ipin.sym} -2400 -200 0 0 {name=p6 lab=en_mid_b}
-C {devices/iopin.sym} -2400 -180 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} -2400 -160 0 0 {name=p8 lab=vss}
-T {Chotune input stage with switched aux path} -2400 -400 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 3000 0 0 0 {name=RL1
+N -40 -70 -40 0 {lab=g1}
+N -40 0 200 0 {lab=g1}
+N -40 -130 -40 -170 {lab=vbias}
+N -40 -170 -120 -170 {lab=vbias}
+T {47 kohm bias feed, under
+0.4 % of the output noise} -200 -110 0 0 0.2 0.2 {}
+C {devices/iopin.sym} 0 220 0 1 {name=p1 lab=lg_b}
+C {devices/iopin.sym} 560 400 0 1 {name=p2 lab=src}
+C {devices/iopin.sym} 700 -300 0 0 {name=p3 lab=tank}
+C {devices/ipin.sym} -120 -170 0 0 {name=p4 lab=vbias}
+C {devices/ipin.sym} 1060 360 0 1 {name=p5 lab=en_mid}
+C {devices/ipin.sym} 1150 -40 0 0 {name=p6 lab=en_mid_b}
+C {devices/iopin.sym} 1560 -270 0 1 {name=p7 lab=vdd}
+C {devices/iopin.sym} 1560 -130 0 1 {name=p8 lab=vss}
+C {sg13g2_pr/rppd.sym} 1250 190 0 0 {name=RL1
 w=0.5e-6
 l=45e-6
 model=rppd
@@ -128,16 +162,18 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 3000 -30 0 1 {name=l101 lab=aux_s}
-C {devices/lab_pin.sym} 3000 30 0 1 {name=l102 lab=vss}
-T {with Rh1 holds an off aux_s at vdd/2} 2960 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 300 0 0 {name=CDI
+N 1250 130 1250 160 {lab=aux_s}
+C {devices/lab_pin.sym} 1250 220 0 0 {name=l11 lab=vss}
+T {holds an off aux_s at vdd/2 with Rh1} 1265 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1650 -200 0 0 {name=CDI
 model=cap_cmim
 w=75e-6
 l=75e-6
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3000 270 0 1 {name=l103 lab=vdd}
-C {devices/lab_pin.sym} 3000 330 0 1 {name=l104 lab=vss}
-T {supply decoupling at the cascode gate, 8.4 pF} 2960 350 0 0 0.2 0.2 {}
+N 1560 -270 1650 -270 {lab=vdd}
+N 1650 -270 1650 -230 {lab=vdd}
+N 1650 -170 1650 -130 {lab=vss}
+N 1650 -130 1560 -130 {lab=vss}
+T {8.4 pF supply decoupling at the cascode gate} 1665 -150 0 0 0.2 0.2 {}
