@@ -203,12 +203,16 @@ specification and that change.
        non-finite values and unparsed lines fail.
      - tests/meas (102 cases)
    * - R19
-     - Estimated wire loads sat in the leaf cells as ideal capacitors, and
-       the documents referred to a plan the project does not hold.
+     - The six schematics joined their devices by labels only, estimated
+       wire loads sat in the leaf cells as ideal capacitors, and the
+       documents referred to a plan the project does not hold.
      - medium
-     - A drawn cell's schematic holds no ideal capacitor, and its
-       extraction supplies the wiring. The documents give figures.
-     - LVS of each drawn cell
+     - Each schematic is drawn by stage under short headings, with its
+       devices joined by wires. A drawn cell's schematic holds no ideal
+       capacitor, and its extraction supplies the wiring. The documents
+       give figures.
+     - sorted device lines of each netlist identical before and after the
+       rewiring; LVS of each drawn cell
    * - P1
      - At ss, -40 C and 1.32 V with a 2 nH vdd wire, the fourth pin code
        gave mu 0.9997 at 5.84 GHz.

@@ -93,6 +93,19 @@ module chotune #(
         return (real'(value >> 8) + 1.0) / 16777217.0;
     endfunction
 
+    // A compressive cubic x + c x^3 turns over at x = sqrt(-1 / (3 c)), so the input is
+    // held there beyond it, and the output saturates instead of folding back.
+    function automatic real cubic_term(input real x, input real c);
+        real limit, held;
+        held = x;
+        if (c < 0.0) begin
+            limit = $sqrt(-1.0 / (3.0 * c));
+            if (held > limit) held = limit;
+            if (held < -limit) held = -limit;
+        end
+        return held + c * held * held * held;
+    endfunction
+
     logic [31:0] state;
     real x1, x2, y1, y2;
     initial begin
@@ -131,11 +144,11 @@ module chotune #(
         gaussian = $sqrt(-2.0 * $ln(uniform(first))) * $cos(2.0 * PI * uniform(second));
 
         // cubic ahead of the biquad, in units of the incident wave (1/V^2)
-        drive = rf_in + cubic * rf_in * rf_in * rf_in + noise_rms * gaussian;
+        drive = cubic_term(rf_in, cubic) + noise_rms * gaussian;
         y = b0 * (drive - x2) - a1 * y1 - a2 * y2;
 
         // output buffer's cubic, in units of the output voltage (1/V^2)
-        output_voltage = y + CUBIC_OUT * y * y * y;
+        output_voltage = cubic_term(y, CUBIC_OUT);
 
         state <= second;
         x2 <= x1;

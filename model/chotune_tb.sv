@@ -93,6 +93,14 @@ module chotune_tb;
         check("compression at 0.3 V (dB)", gain_db,
               db((1.0 + 0.75 * CUBIC_2G4 * 0.09) * (1.0 + 0.75 * CUBIC_OUT * passed * passed)), 0.03);
 
+        // A 3 V tone saturates instead of folding back. The drive is held at the
+        // turning point's 0.544 V (x = 0.8165 V), so the fundamental lies between
+        // that sine and its square wave, 0 to 2.1 dB above it. Folding back gives
+        // 0.375 V, 3.2 dB below.
+        tone(CENTRE_2G4_HZ, 3.0, 14000, 10000, amplitude);
+        check("saturated output over the turning point's (dB)", db(amplitude / (GAIN_2G4 * 0.8165 * 2.0 / 3.0)),
+              1.05, 1.05);
+
         // band change from 2.4 to 5.2 GHz mode under a 5 GHz tone, which the 2.4 GHz
         // biquad passes at gain / sqrt(1 + (5 (2 - 0.5))^2); full gain within 4000 samples after
         tone(CENTRE_5G2_HZ, 1e-3, 14000, 10000, rejected);

@@ -332,11 +332,52 @@ transistors. The rest of the gap is not traced. The follower's swing at RF
 (Cout and its gate capacitance) and the cascode under the tank's swing are not in
 the quasi-static sweeps.
 
+**Model folding back above -15 dBm.** A cubic x + c x^3 with c negative turns
+over at x = sqrt(-1 / (3 c)) and then falls, so in the first model the output at
+-5 and 0 dBm a tone was lower than at -15 dBm. Both cubics now hold their input
+at the turning point, and the output saturates. The model's two-tone sweep at tt
+(`make records`, iip3_sweep at 2.43 and 2.45 GHz) then gives:
+
+| tone (dBm) | fundamental out (dBm) | IM3 out (dBm) | IIP3 read (dBm) |
+|---|---|---|---|
+| -40 | -26.3 | -91.6 | -7.4 |
+| -35 | -21.4 | -80.8 | -5.3 |
+| -30 | -16.4 | -66.4 | -5.0 |
+| -25 | -11.6 | -51.6 | -5.0 |
+| -20 | -7.2 | -36.8 | -5.2 |
+| -15 | -4.1 | -22.9 | -5.6 |
+| -10 | -2.9 | -15.8 | -3.6 |
+| -5 | -2.6 | -13.4 | 0.3 |
+| 0 | -2.5 | -12.7 | 4.8 |
+
+From -35 to -20 dBm the products rise 3 dB for each dB and IIP3 reads -5.0 to
+-5.3 dBm. At -40 dBm the products come within 10 dB of the model's noise in a
+1 MHz bin, and above -15 dBm the output saturates near -2.5 dBm, so neither end
+reads an intercept.
+
 **Band change.** With the band pins stepped from 2.4 to 5.2 GHz mode (1 ns edges
 through 1 kohm) under a -30 dBm tone at 5.25 GHz, the output settles within 1 dB
 of its final amplitude 15.2 ns after the step at tt, ss_hot and ff_cold and
 11.4 ns at ss_cold (band_change record, extracted core, windows of 10 cycles). The switch gates behind their
 23 kohm rppd set that time.
+
+## Planted faults
+
+Each planted fault is a patch in tests/faults that signoff applies to a copy,
+rebuilds with `make netlists layout` and runs against one locked row at every
+corner. A circuit slip must be made in the schematic and the layout alike,
+because the rows simulate the extracted layout.
+
+| fault | slip | row it fails | what else it moves |
+|---|---|---|---|
+| ms2_enable_swapped | MS2's gate feed and switch-node hold swapped between en_low and en_low_b | s11_5g25 | the Lg capacitor closes in every code but 2.4 GHz mode |
+| c2_at_c3_size | C2 left at C3's size (32.0 um, 1.54 pF) after the branch was copied | s21_3g5 (6.73 dB at tt, 3.87 dB at ss_hot) | the model's fitted 3.5 GHz centre falls from 3.465 to 3.038 GHz at tt (3.358 to 3.010 GHz at ss_hot), and the 2.4 GHz centre from 2.507 to 2.270 GHz |
+| lg_b_port_on_cdc_top | lg_b port painted on Cdc's top plate in the input stage's layout | LVS of input_stage | |
+
+The figures of c2_at_c3_size come from one run of the patched copy
+(`signoff sim signoff/chotune.toml model sp_3g5 --corner tt,ss_hot`), outside CI.
+A first try left C3 at C2's size instead, but the tank bank's layout script stops
+on it, because MS4's halves are wider than a 23.7 um MIM.
 
 ## Band decode
 
