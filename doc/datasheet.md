@@ -181,6 +181,12 @@ each band centre for S21, and two tones 20 MHz apart about each centre for IIP3.
 The run folder's chotune_fit.svh holds the corner's parameters for chip-level use,
 and the model's defaults are the fit at tt.
 
+A biquad holds the response near each band centre only. Away from it the model
+passes far more than the transistors do: in 2.4 GHz mode at 5.25 GHz it gives
+-4.2 dB where the extracted core gives -25.1 dB at tt (model_s21 plot below), so
+the model reads 18 dB of rejection against the transistors' 38.9 dB. Out-of-band
+blocker runs with the model are therefore pessimistic.
+
 | figure, model bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | largest S21 difference at the band centres, model against transistors | 0.19 dB | 0.22 dB | 0.20 dB | 0.19 dB |
