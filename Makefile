@@ -75,18 +75,18 @@ model:
 # extracted core, and the model's two-tone sweep against input power at tt
 records: netlists layout
 	@mkdir -p build/records
-	signoff sim benches/extracted_records.toml two_tone --corner tt,ss_hot --at tone_dbm=-25,-15 \
-	    --out build/records/two_tone -j 4 | tee build/records/two_tone.txt
+	signoff sim benches/extracted_records.toml two_tone --corner tt,ss_hot --at tone_dbm=-35,-25 \
+	    --out build/records/two_tone -j 2 | tee build/records/two_tone.txt
 	signoff sim benches/extracted_records.toml band_change --corner tt,ss_hot,ss_cold,ff_cold \
-	    --out build/records/band_change -j 4 | tee build/records/band_change.txt
+	    --out build/records/band_change -j 2 | tee build/records/band_change.txt
 	signoff sim signoff/chotune.toml model --corner tt --out build/records/model
 	tclsh meas/iip3_sweep.tcl build/records/model/spec/model/tt -40 0 5 | tee build/records/iip3_sweep.txt
 
 # the datasheet's plots, from their own runs at tt, ss_hot and ff_cold
 plots: netlists layout
 	signoff sim signoff/chotune.toml sp_2g4 sp_3g5 sp_5g2 sp_5g2_alt model --corner tt,ss_hot,ff_cold \
-	    --samples 0 --out build/plots/runs -j 4
-	signoff sim benches/plots.toml nf_sweep --corner tt,ss_hot,ff_cold --out build/plots/nf -j 4
+	    --samples 0 --out build/plots/runs -j 2
+	signoff sim benches/plots.toml nf_sweep --corner tt,ss_hot,ff_cold --out build/plots/nf -j 2
 	tclsh doc/plots.tcl build/plots/runs build/plots/nf doc/plots
 
 # the results tables of README and the datasheet, from the last signoff run of

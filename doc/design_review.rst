@@ -8,7 +8,8 @@ designed, and no limit was eased. Two later cases (S1, S2) came from a second
 reading of the plan and were taken along with the first build. R10 to R19 came
 from a review of the first build by simulation, and P1 to P5 from a reading of
 the package model and supply decoupling by a reviewer who had only the
-specification and that change.
+specification and that change. M1 to M8 came from a reviewer who had the
+specification and the model change alone.
 
 .. list-table::
    :header-rows: 1
@@ -255,3 +256,56 @@ specification and that change.
      - 10 nH of regulator inductance in the harness, and every figure is
        regenerated from the netlists.
      - every row
+   * - M1
+     - The transistors' two-tone IIP3 of -7.8 dBm at tt was read at -25 dBm a
+       tone, 0.4 dB into compression, and the -15 dBm reading was 3.5 dB
+       compressed. At -35 dBm a tone the same deck gives -6.93 dBm.
+     - medium
+     - The records run at -35 and -25 dBm a tone, and the documents compare
+       the model with the -35 dBm reading.
+     - two_tone record (make records)
+   * - M2
+     - The bench's two-tone reading carried 0.3 dB of the model's seeded
+       noise (-5.275 against -4.970 dBm noiseless at tt).
+     - medium
+     - The bench builds the fit a second time with no noise and reads IIP3
+       on that build.
+     - model bench, iip3_dbm
+   * - M3
+     - The input side's IM3 is 3 to 4 dB above the model's (tank-node IM3 of
+       a transistor two-tone run), and the formula leaves out the loop factor
+       at the tone, which would raise the input side's intercept by 1.75 dB.
+     - medium
+     - Not fixed. The two errors act in opposite directions, and the model's
+       IIP3 is compared with the transistors' and the gap stated.
+     - design notes, Model
+   * - M4
+     - The model holds only near each band centre. It passes 5.25 GHz at
+       -4.3 dB in 2.4 GHz mode against -25.1 dB, and its input cubic acts on
+       the unfiltered input, so an out-of-band blocker compresses it too much.
+     - medium
+     - Stated in the datasheet's Model section with the figures.
+     - datasheet, Model; model_s21 plot
+   * - M5
+     - The bench's ngspice expressions (the transimpedance's sign, the gate
+       gain's factor of 2, the NF and the buffer's load) have no test, so a
+       swapped sign moves IIP3 by 1 dB unseen.
+     - medium
+     - Not fixed. The NF and transistor S21 that the bench prints equal the
+       noise and sp benches' rows, which covers those two.
+     - none yet for the transimpedance and buffer expressions
+   * - M6
+     - read_transfer's source column was never tested.
+     - low
+     - The test data put the source 20 mV above vss.
+     - model.test, transfer-cubic
+   * - M7
+     - The model's noise density is not checked by any test.
+     - low
+     - Not fixed.
+     - none yet
+   * - M8
+     - Band pins left unknown from time zero were flagged but not reported.
+     - low
+     - Reported at the first sample that sees them.
+     - chotune_tb, undriven pins

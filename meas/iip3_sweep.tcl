@@ -4,13 +4,13 @@ source [file join [file dirname [info script]] model.tcl]
 
 # Output power of each tone and of the lower third-order product, and the IIP3 read at
 # each level, from one run of the fitted model per level. 2.43 and 2.45 GHz in 2.4 GHz
-# mode, 100000 samples at 100 GHz (1 MHz bins).
+# mode, 100000 samples at 100 GHz (1 MHz bins), on the bench's noiseless build.
 proc iip3_sweep {run first last step} {
     if {$step <= 0 || $last < $first} {
         error "the sweep must rise by a positive step"
     }
-    if {![file readable [file join $run measure.vvp]]} {
-        error "no compiled model in $run (run the model bench there first)"
+    if {![file readable [file join $run noiseless.vvp]]} {
+        error "no noiseless build of the model in $run (run the model bench there first)"
     }
     set lines [list "# tone_dbm  fundamental_out_dbm  im3_out_dbm  iip3_dbm"]
     set count [expr {int(round(($last - $first) / $step))}]
@@ -18,7 +18,7 @@ proc iip3_sweep {run first last step} {
         set dbm [expr {$first + $i * $step}]
         set out [file join $run sweep.txt]
         set log [file join $run sweep.log]
-        set status [catch {exec vvp -n [file join $run measure.vvp] +code=11 +tone_a_hz=2.43e9 +tone_b_hz=2.45e9 \
+        set status [catch {exec vvp -n [file join $run noiseless.vvp] +code=11 +tone_a_hz=2.43e9 +tone_b_hz=2.45e9 \
             +amplitude=[model::amplitude $dbm] +settle=4000 +samples=100000 +out=$out > $log 2>@1} message]
         if {$status || [regexp -nocase {error|fatal} [read [set handle [open $log r]]][close $handle]]} {
             error "vvp at $dbm dBm failed, see $log"

@@ -91,9 +91,9 @@ proc mode_lines {b1 b0} {
 }
 
 # One run of the model in Icarus, its output samples returned
-proc run_model {name code tone_a tone_b dbm settle samples} {
+proc run_model {name code tone_a tone_b dbm settle samples {build measure}} {
     set out $name.txt
-    set status [catch {exec vvp -n measure.vvp +code=$code +tone_a_hz=$tone_a +tone_b_hz=$tone_b \
+    set status [catch {exec vvp -n $build.vvp +code=$code +tone_a_hz=$tone_a +tone_b_hz=$tone_b \
         +amplitude=[model::amplitude $dbm] +settle=$settle +samples=$samples +out=$out > $name.log 2>@1} message]
     set text [read_text $name.log]
     if {$status || [regexp -nocase {error|fatal} $text]} {
@@ -298,6 +298,16 @@ if {[catch {
     set measure [file join $root model chotune_measure.sv]
     exec iverilog -g2012 -I $folder -o measure.vvp $model $measure >& iverilog.log
 
+    # The same fit without noise, for the two-tone test: the model's noise is seeded,
+    # so it would otherwise bias the products by a fixed amount.
+    file mkdir noiseless
+    write_text [file join noiseless chotune_fit.svh] \
+        [regsub -all -line {^(localparam real NF_\S+_DB = ).*$} [join $parameters \n] {\10.0;}]\n
+    # Icarus looks in the working folder first, so it is compiled from there.
+    cd noiseless
+    exec iverilog -g2012 -o [file join $folder noiseless.vvp] $model $measure >& iverilog.log
+    cd $folder
+
     # S21 at each band centre, -40 dBm, 10 MHz bins
     set errors {}
     set tone_dbm -40.0
@@ -310,13 +320,13 @@ if {[catch {
     }
     lappend figures [format "s21_error_db = %.4f" [rf::worst max $errors]]
 
-    # Two tones 20 MHz apart about each band centre, 1 MHz bins. Each tone is 30 dB below
-    # the intercept that the two cubics give, so that the products stand well above the
-    # noise. The 2.4 GHz mode's figure is the row's.
+    # Two tones 20 MHz apart about each band centre, 1 MHz bins, on the noiseless build.
+    # Each tone is 30 dB below the intercept that the two cubics give. The 2.4 GHz
+    # mode's figure is the row's.
     foreach {mode code centre} {2g4 11 2.44e9 3g5 01 3.5e9 5g2 00 5.25e9} {
         set tone_dbm [expr {round(10.0 * ($estimate($mode) - 30.0)) / 10.0}]
         set tones [list [expr {$centre - 10e6}] [expr {$centre + 10e6}] [expr {$centre - 30e6}] [expr {$centre + 30e6}]]
-        set samples [run_model two_tone_$mode $code {*}[lrange $tones 0 1] $tone_dbm 4000 100000]
+        set samples [run_model two_tone_$mode $code {*}[lrange $tones 0 1] $tone_dbm 4000 100000 noiseless]
         set amplitudes [lmap frequency $tones {model::bin_amplitude $samples $sample_hz $frequency}]
         set name [expr {$mode eq "2g4" ? "iip3_dbm" : "iip3_dbm_$mode"}]
         lappend figures [format "two_tone_dbm_%s = %.1f" $mode $tone_dbm] \

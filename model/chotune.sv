@@ -63,10 +63,14 @@ module chotune #(
     assign pin1 = (band1 === 1'bz) ? 1'b0 : band1;
     assign band_unknown = $isunknown({pin1, pin0});
 
-    always @(band_unknown) begin
-        if (band_unknown) begin
+    // Reported at the first sample that sees unknown pins, so pins left unknown from
+    // time zero are reported too.
+    logic reported;
+    always @(posedge sample_clk) begin
+        if (band_unknown && !reported) begin
             $error("chotune: band pins unknown (band1 band0 = %b %b), output held at zero", band1, band0);
         end
+        reported <= band_unknown;
     end
 
     // mode parameters
@@ -109,6 +113,7 @@ module chotune #(
     logic [31:0] state;
     real x1, x2, y1, y2;
     initial begin
+        reported = 1'b0;
         state = (SEED == 0) ? 32'h1 : SEED;
         x1 = 0.0;
         x2 = 0.0;

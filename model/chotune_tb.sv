@@ -70,6 +70,15 @@ module chotune_tb;
     real amplitude, gain_db, rejected, passed;
 
     initial begin
+        // pins never driven read unknown from the first sample
+        tone(CENTRE_2G4_HZ, 1e-3, 100, 50, amplitude);
+        if (band_unknown !== 1'b1 || rf_out != 0.0) begin
+            $display("FAIL undriven pins: band_unknown %b, rf_out %g", band_unknown, rf_out);
+            failures++;
+        end else begin
+            $display("pass undriven pins flagged, output zero");
+        end
+
         // tone at each centre against its gain, 1 mV so the cubic adds under 0.001 dB
         band1 = 1'b1; band0 = 1'b1;
         tone(CENTRE_2G4_HZ, 1e-3, 14000, 10000, amplitude);

@@ -79,8 +79,9 @@ proc transfer_text {a0 a1 a2 a3 bias} {
         set x [expr {$gate - $bias}]
         set drain [expr {$a0 + $a1 * $x + $a2 * $x ** 2 + $a3 * $x ** 3}]
         set force [expr {-1e-5 * $x}]
+        # the source sits 20 mV above vss, so the gate is swept 20 mV higher
         lappend lines [format "% .10e % .10e % .10e % .10e % .10e % .10e % .10e % .10e " \
-            $gate $gate $gate 0.0 $gate $drain $gate $force]
+            $gate [expr {$gate + 0.02}] $gate 0.02 $gate $drain $gate $force]
     }
     return [join $lines \n]\n
 }
@@ -279,7 +280,7 @@ proc compile_model {folder cubic} {
     set handle [open [file join $folder chotune_fit.svh] w]
     puts $handle [join $lines \n]
     close $handle
-    exec iverilog -g2012 -I $folder -o [file join $folder measure.vvp] \
+    exec iverilog -g2012 -I $folder -o [file join $folder noiseless.vvp] \
         [file join $::root model chotune.sv] [file join $::root model chotune_measure.sv]
 }
 
@@ -298,7 +299,7 @@ test iip3-sweep {a noiseless model with cubic -4/3 reads IIP3 10 dBm at each lev
 
 test iip3-sweep-missing {a folder with no compiled model fails} -body {
     run iip3_sweep.tcl [file join $scratch none] -30 -20 10
-} -match glob -result {1 {iip3_sweep: no compiled model*}}
+} -match glob -result {1 {iip3_sweep: no noiseless build*}}
 
 test iip3-sweep-step {a sweep that does not rise fails} -body {
     run iip3_sweep.tcl [file join $scratch none] -20 -30 10

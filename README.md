@@ -83,8 +83,8 @@ the harness, and "model" means the real-number model fitted to it at the same co
 | Least mu from 0.1 to 10 GHz, fourth pin code, vdd bond wire 0.25 to 2 nH, vss bond wires 0.2 and 0.25 nH | at least 1 | 1.0394 |  | ff_cold lsupply=0.25n lvss=0.2n | extracted | sp_5g2_alt | met |
 <!-- end of generated table -->
 
-The model's IIP3 reads about 2.5 dB above the transistors' own two-tone test
-(-5.3 against -7.8 dBm at tt). doc/datasheet.md gives the characteristics over the
+The model's IIP3 reads about 2 dB above the transistors' own two-tone test
+(-5.0 against -6.9 dBm at tt, 2.44 GHz). doc/datasheet.md gives the characteristics over the
 corners, the curves, the model and the application notes.
 
 Each drawn cell and the core also pass their own configuration in signoff/

@@ -191,10 +191,11 @@ blocker runs with the model are therefore pessimistic.
 |---|---|---|---|---|
 | largest S21 difference at the band centres, model against transistors | 0.19 dB | 0.22 dB | 0.20 dB | 0.19 dB |
 
-IIP3 from the model at tt is -5.3 dBm at 2.44 GHz, -6.2 dBm at 3.5 GHz and
--3.7 dBm at 5.25 GHz (model bench). The transistors' own two-tone test at 2.44 GHz
-(two_tone record, 2.43 and 2.45 GHz at -25 and -15 dBm each) gives -7.8 dBm at tt
-and -6.7 dBm at ss_hot, so the model reads about 2.5 dB high. Most of the
+IIP3 from the model at tt is -5.0 dBm at 2.44 GHz, -6.4 dBm at 3.5 GHz and
+-3.4 dBm at 5.25 GHz (model bench, read on a build of the fit without noise). The
+transistors' own two-tone test at 2.44 GHz (two_tone record, 2.43 and 2.45 GHz at
+-35 dBm each, below compression) gives -6.9 dBm at tt and -6.3 dBm at ss_hot, so
+the model reads about 2 dB high. Most of the
 intermodulation comes from the follower (its cubic alone gives -4.5 dBm referred to
 the input at tt), and the rest from second-order mixing in the input devices.
 
@@ -242,7 +243,7 @@ benches, model bench for IIP3, power_corners for power).
 | NF (dB) | 3 | 2.02 | 2.9 | 1.83 | 2.8 | 3.42 |
 | S11 (dB) | -20.1 | -10.4 | -20 | -16.0 | -17.4 | -10.6 |
 | S22 (dB) | -18.8 | -16.8 | -12.7 | -15.7 | -17.6 | -9.4 |
-| IIP3 (dBm) | -6.9 | -5.3 (model), -7.8 (transistors) | -4.6 | -6.2 (model) | -5.2 | -3.7 (model) |
+| IIP3 (dBm) | -6.9 | -5.0 (model), -6.9 (transistors) | -4.6 | -6.4 (model) | -5.2 | -3.4 (model) |
 | power (mW) | 5.4 | 12.9 | 5.4 | 13.0 | 4.2 | 11.4 |
 
 Chotune spends more than twice the power, most of it in the 3.5 mA follower that

@@ -318,8 +318,8 @@ transistors' at every band centre and corner (model bench, extracted core).
 devices (gate forced, drain current read through Ld) gives a3 of only
 -2.7 mA/V^3 at tt, because the bias of 0.64 V sits close to where a3 changes
 sign, so the cubic alone put IIP3 at 20 dBm. The transistors' own two-tone test
-(two_tone record, 2.43 and 2.45 GHz) gives -7.8 dBm at tt and -6.7 dBm at ss_hot,
-at both -25 and -15 dBm a tone. Two effects were missing. The first is
+(two_tone record, 2.43 and 2.45 GHz at -35 dBm a tone, below compression) gives
+-6.9 dBm at tt and -6.3 dBm at ss_hot. Two effects were missing. The first is
 second-order mixing: a2 is 0.136 A/V^2, and the products at the difference and
 at twice the centre return to vgs through the source and gate networks. The bench
 reads that closed-loop transimpedance from AC runs with a current injected
@@ -327,8 +327,12 @@ across the input devices (0.75 ohm at 20 MHz and 6.0 ohm at 4.88 GHz), which
 took the input side to +4.7 dBm. The second, and the larger, is the follower. A
 DC sweep of the tank voltage with the follower driving its load through Rout
 gives a gain of 0.497 and b3 of -0.19 V/V^3, which alone gives -4.5 dBm referred
-to the input. With both cubics the model reads -5.3 dBm at tt, 2.5 dB above the
-transistors. The rest of the gap is not traced. The follower's swing at RF
+to the input. With both cubics the model reads -5.0 dBm at tt (on a build of
+the fit without noise, because the seeded noise moved the reading by 0.3 dB),
+2 dB above the transistors. A review found that the input devices alone make 3 to
+4 dB more IM3 in a transistor run than the model gives them, and that the formula
+leaves out the loop factor at the tone, worth 1.75 dB the other way (design
+review, M3). The rest of the gap is not traced. The follower's swing at RF
 (Cout and its gate capacitance) and the cascode under the tank's swing are not in
 the quasi-static sweeps.
 
@@ -336,7 +340,8 @@ the quasi-static sweeps.
 over at x = sqrt(-1 / (3 c)) and then falls, so in the first model the output at
 -5 and 0 dBm a tone was lower than at -15 dBm. Both cubics now hold their input
 at the turning point, and the output saturates. The model's two-tone sweep at tt
-(`make records`, iip3_sweep at 2.43 and 2.45 GHz) then gives:
+(iip3_sweep at 2.43 and 2.45 GHz, on the build with noise, before the bench
+read IIP3 without it) then gave:
 
 | tone (dBm) | fundamental out (dBm) | IM3 out (dBm) | IIP3 read (dBm) |
 |---|---|---|---|
@@ -353,7 +358,7 @@ at the turning point, and the output saturates. The model's two-tone sweep at tt
 From -35 to -20 dBm the products rise 3 dB for each dB and IIP3 reads -5.0 to
 -5.3 dBm. At -40 dBm the products come within 10 dB of the model's noise in a
 1 MHz bin, and above -15 dBm the output saturates near -2.5 dBm, so neither end
-reads an intercept.
+reads an intercept. `make records` now runs the sweep on the noiseless build.
 
 **Band change.** With the band pins stepped from 2.4 to 5.2 GHz mode (1 ns edges
 through 1 kohm) under a -30 dBm tone at 5.25 GHz, the output settles within 1 dB
