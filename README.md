@@ -70,7 +70,7 @@ the harness, and "model" means the real-number model fitted to it at the same co
 | Least stability factor mu from 0.1 to 10 GHz, fourth pin code (5.2 GHz mode) (mu above 1) | at least 1 | 1.0395 |  | ff_cold | extracted | sp_5g2_alt | met |
 | Supply power in the highest-current pin code, fixed-seed mismatch at typical | at most 15 | 13.315 | mW | tt sample 4 | extracted | power | met |
 | Largest difference between the model's and the transistors' S21 at the three band centres | at most 1 | 0.2191 | dB | ss_hot | model | model | met |
-| IIP3 at 2.44 GHz in 2.4 GHz mode, from the model | at least -10 | -5.851 | dBm | ss_cold | model | model | met (stretch) |
+| IIP3 at 2.44 GHz in 2.4 GHz mode, from the model | at least -10 | -5.534 | dBm | ss_cold | model | model | met (stretch) |
 | S22 at 2.44 GHz in 2.4 GHz mode | at most -10 | -14.466 | dB | ff_cold | extracted | sp_2g4 | met (stretch) |
 | S22 at 3.5 GHz in 3.5 GHz mode | at most -10 | -13.726 | dB | ss_cold | extracted | sp_3g5 | met (stretch) |
 | S22 at 5.25 GHz in 5.2 GHz mode | at most -10 | -8.5064 | dB | ff_cold | extracted | sp_5g2 | missed (stretch) |

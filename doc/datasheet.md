@@ -87,7 +87,7 @@ noise, which reads 0.06 to 0.14 dB above the standard definition.
 | Least stability factor mu from 0.1 to 10 GHz, fourth pin code (5.2 GHz mode) (mu above 1) | 1.04 (ff_cold) | 1.052 | 1.067 (ss_hot) |  | at least 1.0 | sp_5g2_alt | extracted |
 | Supply power in the highest-current pin code, fixed-seed mismatch at typical | 12.58 (tt sample 6) | - | 13.31 (tt sample 4) | mW | at most 15 | power | extracted |
 | Largest difference between the model's and the transistors' S21 at the three band centres | 0.1872 (ff_cold) | 0.1937 | 0.2191 (ss_hot) | dB | at most 1.0 | model | model |
-| IIP3 at 2.44 GHz in 2.4 GHz mode, from the model | -5.851 (ss_cold) | -5.275 | -4.723 (ff_cold) | dBm | at least -10 (stretch) | model | model |
+| IIP3 at 2.44 GHz in 2.4 GHz mode, from the model | -5.534 (ss_cold) | -4.97 | -4.522 (ff_cold) | dBm | at least -10 (stretch) | model | model |
 | S22 at 2.44 GHz in 2.4 GHz mode | -16.83 (tt) | -16.83 | -14.47 (ff_cold) | dB | at most -10 (stretch) | sp_2g4 | extracted |
 | S22 at 3.5 GHz in 3.5 GHz mode | -21.16 (ff_cold) | -15.68 | -13.73 (ss_cold) | dB | at most -10 (stretch) | sp_3g5 | extracted |
 | S22 at 5.25 GHz in 5.2 GHz mode | -10.1 (ss_hot) | -9.381 | -8.506 (ff_cold) | dB | at most -10 (stretch) | sp_5g2 | extracted |
