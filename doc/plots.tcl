@@ -54,25 +54,6 @@ proc plots::read_nf {path} {
     return $rows
 }
 
-# {frequency value} rows, linear between points
-proc plots::value_at {rows frequency} {
-    set below {}
-    foreach row $rows {
-        lassign $row f value
-        if {$f == $frequency} {
-            return $value
-        }
-        if {$f > $frequency} {
-            if {$below eq ""} {
-                break
-            }
-            lassign $below f0 v0
-            return [expr {$v0 + ($value - $v0) * ($frequency - $f0) / ($f - $f0)}]
-        }
-        set below $row
-    }
-    error "$frequency Hz lies outside the sweep"
-}
 
 # the largest (or least) value of column and its frequency
 proc plots::extreme {sense rows {column 1}} {
@@ -280,7 +261,7 @@ proc plots::nf_plot {nf_runs out} {
             lappend blocks [datablock nf_${mode}_$corner $rows]
             set title [expr {$corner eq "tt" ? $name : ""}]
             lappend curves "\$nf_${mode}_$corner using 1:2 with lines lw 2 lc rgb '[dict get $mode_colours $mode]' dt [dict get $corner_dashes $corner] [expr {$title eq "" ? "notitle" : "title '$title'"}]"
-            lappend summary [format "%s %.3f dB at %.2f GHz (%s)" $name [value_at $rows $centre] [expr {$centre / 1e9}] $corner]
+            lappend summary [format "%s %.3f dB at %.2f GHz (%s)" $name [rf::value_at $rows $centre] [expr {$centre / 1e9}] $corner]
         }
     }
     foreach corner $shown {
@@ -355,7 +336,7 @@ proc plots::model_plot {runs out} {
         foreach row $model {
             lassign $row f db
             if {abs($f - $centre) <= 0.1 * $centre} {
-                set error [expr {max($error, abs($db - [value_at $core $f]))}]
+                set error [expr {max($error, abs($db - [rf::value_at $core $f]))}]
             }
         }
         lappend summary [format "%s %.2f dB" $name $error]

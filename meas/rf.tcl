@@ -156,12 +156,11 @@ proc rf::db {value} {
     return [expr {20.0 * log10($magnitude)}]
 }
 
-# dB of one parameter (1 = S11, 2 = S21, 3 = S12, 4 = S22), linear in frequency between points
-proc rf::db_at {rows index frequency} {
+# value at frequency in {frequency value} rows, linear between points
+proc rf::value_at {rows frequency} {
     set below {}
     foreach row $rows {
-        set f [lindex $row 0]
-        set value [db [lindex $row $index]]
+        lassign $row f value
         if {$f == $frequency} {
             return $value
         }
@@ -172,9 +171,14 @@ proc rf::db_at {rows index frequency} {
             lassign $below f0 v0
             return [expr {$v0 + ($value - $v0) * ($frequency - $f0) / ($f - $f0)}]
         }
-        set below [list $f $value]
+        set below $row
     }
     error "$frequency Hz lies outside the sweep"
+}
+
+# dB of one parameter (1 = S11, 2 = S21, 3 = S12, 4 = S22), linear in frequency between points
+proc rf::db_at {rows index frequency} {
+    return [value_at [lmap row $rows {list [lindex $row 0] [db [lindex $row $index]]}] $frequency]
 }
 
 proc rf::mu_rows {rows fmin fmax} {

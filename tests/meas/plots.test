@@ -35,8 +35,8 @@ proc nf_text {{points 601}} {
 
 test nf-read {601 points, 3.44 dB at 2.44 GHz and 6.25 dB at 5.25 GHz} -body {
     set rows [plots::read_nf [write_file nf.txt [nf_text]]]
-    list [llength $rows] [near [plots::value_at $rows 2.44e9] 3.44 1e-9] \
-        [near [plots::value_at $rows 5.25e9] 6.25 1e-9] [near [plots::value_at $rows 2.445e9] 3.445 1e-9]
+    list [llength $rows] [near [rf::value_at $rows 2.44e9] 3.44 1e-9] \
+        [near [rf::value_at $rows 5.25e9] 6.25 1e-9] [near [rf::value_at $rows 2.445e9] 3.445 1e-9]
 } -result {601 ok ok ok}
 
 test nf-missing {a missing file fails} -body {
@@ -66,7 +66,7 @@ test nf-not-rising {frequency must rise} -body {
 } -returnCodes error -match glob -result {*frequency not rising at 1.0900000000e+09 Hz}
 
 test value-at-outside {a frequency outside the sweep fails} -body {
-    plots::value_at {{1e9 1.0} {2e9 2.0}} 2.5e9
+    rf::value_at {{1e9 1.0} {2e9 2.0}} 2.5e9
 } -returnCodes error -result {2.5e9 Hz lies outside the sweep}
 
 # sparam_db, mu_curve, extreme
