@@ -42,8 +42,9 @@ build/layout/%.gds: layout/$$(notdir $$*).tcl $$(wildcard layout/common.tcl)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null > magic.log 2>&1
 	@test -s $@ || { echo "Magic wrote no $@ (see $(@D)/magic.log)"; exit 1; }
 
-# every bench at the typical corner, then the results table
-sim: netlists
+# Every bench at the typical corner, then the results table. The benches run
+# on the drawn core, so the layouts are built as well as the netlists.
+sim: netlists layout
 	@for bench in $(BENCHES); do \
 	    signoff sim signoff/chotune.toml $$bench --corner tt || exit 1; \
 	done
