@@ -14,5 +14,6 @@ set num_threads=1
 save v(rf_out)
 tran 1.9e-12 100e-9 0 1.9e-12
 wrdata out.txt v(rf_out)
+echo end of data >> out.txt
 .endc
 .end

@@ -88,8 +88,11 @@ foreach code 00 01 11 10
   echo "devices_$code mcas $&dev_mcas m1 $&dev_m1 m2 $&dev_m2 ms1 $&dev_ms1 ms2 $&dev_ms2 ms3 $&dev_ms3 ms4 $&dev_ms4 ms5 $&dev_ms5 msf $&dev_msf msnk $&dev_msnk"
 
   wrdata source_{$code}.txt v(source)
+  echo end of data >> source_{$code}.txt
   wrdata out_{$code}.txt v(rf_out)
+  echo end of data >> out_{$code}.txt
   destroy all
 end
+echo end of data
 .endc
 .end

@@ -27,6 +27,7 @@ noise v(rf_out) vin lin 601 1e9 7e9
 setplot noise1
 let nf = 10 * log10(1 + inoise_spectrum / (4 * 1.380649e-23 * 290 * 50))
 wrdata nf_2g4.txt nf
+echo end of data >> nf_2g4.txt
 let at = nf[144]
 echo "nf_db_2g44 = $&at"
 
@@ -38,6 +39,7 @@ noise v(rf_out) vin lin 601 1e9 7e9
 setplot noise3
 let nf = 10 * log10(1 + inoise_spectrum / (4 * 1.380649e-23 * 290 * 50))
 wrdata nf_3g5.txt nf
+echo end of data >> nf_3g5.txt
 let at = nf[250]
 echo "nf_db_3g5 = $&at"
 
@@ -49,6 +51,7 @@ noise v(rf_out) vin lin 601 1e9 7e9
 setplot noise5
 let nf = 10 * log10(1 + inoise_spectrum / (4 * 1.380649e-23 * 290 * 50))
 wrdata nf_5g2.txt nf
+echo end of data >> nf_5g2.txt
 let at = nf[425]
 echo "nf_db_5g25 = $&at"
 .endc

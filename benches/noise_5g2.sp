@@ -26,5 +26,6 @@ echo "nf_db = $&nf"
 * contributors over the 1 MHz above the centre
 setplot noise2
 print all > contributors.txt
+echo end of data >> contributors.txt
 .endc
 .end

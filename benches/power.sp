@@ -41,5 +41,6 @@ foreach code 00 01 11 10
   echo "input_ma_$code = $&input_ma"
   destroy all
 end
+echo end of data
 .endc
 .end

@@ -11,5 +11,6 @@ xdut rf_in rf_out band0 band1 ibias vdd vss chotune
 set num_threads=1
 sp lin 991 0.1e9 10e9
 wrdata sp.txt S_1_1 S_2_1 S_1_2 S_2_2
+echo end of data >> sp.txt
 .endc
 .end

@@ -18,5 +18,6 @@ save v(rf_out)
 * 20 ns to settle and 100 ns measured, 100 steps a cycle at 2.44 GHz
 tran 4.1e-12 120e-9 0 4.1e-12
 wrdata out.txt v(rf_out)
+echo end of data >> out.txt
 .endc
 .end

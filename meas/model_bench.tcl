@@ -126,7 +126,8 @@ if {[catch {
         "xdut rf_in rf_out band0 band1 ibias vdd vss chotune" \
         ".control" "set num_threads=1"]
     foreach {mode b1 b0 centre} $modes {
-        lappend body {*}[mode_lines $b1 $b0] "sp lin [join $sweep]" "wrdata sp_$mode.txt S_1_1 S_2_1 S_1_2 S_2_2"
+        lappend body {*}[mode_lines $b1 $b0] "sp lin [join $sweep]" "wrdata sp_$mode.txt S_1_1 S_2_1 S_1_2 S_2_2" \
+            "echo $rf::end_marker >> sp_$mode.txt"
     }
     lappend body ".endc"
     simulate sparameters [join $body \n]
@@ -152,7 +153,7 @@ if {[catch {
             "echo \"nf_db_$mode = \$&nf\""
         incr spectrum 2
     }
-    lappend body ".endc"
+    lappend body "echo $rf::end_marker" ".endc"
     set small_log [simulate small_signal [join $body \n]]
     set small [rf::log_figures $small_log *_*]
 
@@ -176,7 +177,7 @@ if {[catch {
                 "echo \"${name}_im_$mode = \$&part\""
         }
     }
-    lappend body ".endc"
+    lappend body "echo $rf::end_marker" ".endc"
     set feedback [rf::log_figures [simulate feedback [join $body \n]] *_*]
 
     # DC transfer of the input stage, its gate forced
@@ -189,7 +190,8 @@ if {[catch {
     foreach {mode b1 b0 centre} $modes {
         lappend body {*}[mode_lines $b1 $b0] \
             "dc vforce 0.3 0.9 0.002" \
-            "wrdata transfer_$mode.txt v($gate_node) v(xdut.src) i(l.xdut.xld.lcoil) i(vforce)"
+            "wrdata transfer_$mode.txt v($gate_node) v(xdut.src) i(l.xdut.xld.lcoil) i(vforce)" \
+            "echo $rf::end_marker >> transfer_$mode.txt"
     }
     lappend body ".endc"
     simulate transfer [join $body \n]
@@ -218,6 +220,7 @@ if {[catch {
         "dc vtank \$&low \$&high 0.002" \
         "let load = v(rf_out) - v(quiet)" \
         "wrdata buffer.txt v(xdut.tank) load" \
+        "echo $rf::end_marker >> buffer.txt" \
         ".endc"]
     simulate buffer [join $body \n]
     set buffer_rows {}

@@ -13,6 +13,9 @@ namespace eval rf {
     variable argument_number {-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?}
     # relative slack on sweep ends and stop times
     variable slack 1e-6
+    # Every deck ends each file that a measurement reads, and its figure lines in
+    # the log, with this line, so that a file cut at a line boundary is caught.
+    variable end_marker "end of data"
 }
 
 # text in one of the formats above, returned as it is
@@ -45,15 +48,24 @@ proc rf::argument {text} {
 # numeric table from wrdata, every line of it
 proc rf::read_table {path columns} {
     variable wrdata_number
+    variable end_marker
     if {![file readable $path]} {
         error "no data file $path"
     }
     set handle [open $path r]
     set rows {}
     set count 0
+    set ended 0
     try {
         while {[gets $handle line] >= 0} {
             incr count
+            if {$ended} {
+                error "$path line $count: data after the end marker"
+            }
+            if {$line eq $end_marker} {
+                set ended 1
+                continue
+            }
             set words [regexp -all -inline {\S+} $line]
             if {[llength $words] != $columns} {
                 error "$path line $count: expected $columns numbers"
@@ -68,6 +80,9 @@ proc rf::read_table {path columns} {
     } finally {
         close $handle
     }
+    if {!$ended} {
+        error "$path has no end marker '$end_marker' (cut short?)"
+    }
     if {[llength $rows] == 0} {
         error "$path holds no data"
     }
@@ -77,15 +92,24 @@ proc rf::read_table {path columns} {
 # "name = value" lines of an ngspice print listing, every line of it
 proc rf::read_listing {path} {
     variable print_number
+    variable end_marker
     if {![file readable $path]} {
         error "no listing $path"
     }
     set handle [open $path r]
     set figures [dict create]
     set count 0
+    set ended 0
     try {
         while {[gets $handle line] >= 0} {
             incr count
+            if {$ended} {
+                error "$path line $count: data after the end marker"
+            }
+            if {$line eq $end_marker} {
+                set ended 1
+                continue
+            }
             if {![regexp {^(\S[^=]*) = (.*)$} $line -> name value]} {
                 error "$path line $count: not a 'name = value' line"
             }
@@ -96,6 +120,9 @@ proc rf::read_listing {path} {
         }
     } finally {
         close $handle
+    }
+    if {!$ended} {
+        error "$path has no end marker '$end_marker' (cut short?)"
     }
     if {[dict size $figures] == 0} {
         error "$path holds no data"
@@ -285,17 +312,27 @@ proc rf::read_wave {path stop} {
 }
 
 # Echoed "name = number" lines of a free-form log whose names match pattern, as a dict.
-# Other lines are passed over, but a matching line with a garbled value is an error.
+# Other lines are passed over, but a matching line with a garbled value is an error, and
+# the figures must be followed by the end marker, with no matching line after it.
 proc rf::log_figures {path pattern} {
     variable echo_number
+    variable end_marker
     if {![file readable $path]} {
         error "no log $path"
     }
     set handle [open $path r]
     set figures [dict create]
+    set ended 0
     try {
         while {[gets $handle line] >= 0} {
+            if {[string trim $line] eq $end_marker} {
+                set ended 1
+                continue
+            }
             if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.#:]*)\s*=\s*(.*?)\s*$} $line -> name value] && [string match $pattern $name]} {
+                if {$ended} {
+                    error "$path: $name after the end marker"
+                }
                 if {[catch {number $value $echo_number} message]} {
                     error "$path: $name = $message"
                 }
@@ -304,6 +341,9 @@ proc rf::log_figures {path pattern} {
         }
     } finally {
         close $handle
+    }
+    if {!$ended} {
+        error "$path has no end marker '$end_marker' after its figures (cut short?)"
     }
     return $figures
 }

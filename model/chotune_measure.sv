@@ -58,6 +58,8 @@ module chotune_measure;
                 $fdisplay(handle, "%.10e", rf_out);
             end
         end
+        // the end marker that the measurements require
+        $fdisplay(handle, "end of data");
         $fclose(handle);
         $finish;
     end

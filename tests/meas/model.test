@@ -83,7 +83,7 @@ proc transfer_text {a0 a1 a2 a3 bias} {
         lappend lines [format "% .10e % .10e % .10e % .10e % .10e % .10e % .10e % .10e " \
             $gate [expr {$gate + 0.02}] $gate 0.02 $gate $drain $gate $force]
     }
-    return [join $lines \n]\n
+    return [join $lines \n]\n$rf::end_marker\n
 }
 
 test transfer-cubic {id = 1 mA + 50 mS x - 10 mA/V^2 x^2 - 3 mA/V^3 x^3 about 0.64 V is fitted back} -body {
@@ -105,7 +105,7 @@ test transfer-garbled {a garbled number fails} -body {
 } -returnCodes error -match glob -result {*is not a number}
 
 test transfer-columns {sweep columns that disagree fail} -body {
-    model::read_transfer [write_file columns.txt " 3.0000000000e-01  3.0000000000e-01  3.1000000000e-01  0.0000000000e+00  3.0000000000e-01  1.0000000000e-03  3.0000000000e-01  1.0000000000e-06 \n"]
+    model::read_transfer [write_file columns.txt " 3.0000000000e-01  3.0000000000e-01  3.1000000000e-01  0.0000000000e+00  3.0000000000e-01  1.0000000000e-03  3.0000000000e-01  1.0000000000e-06 \n$rf::end_marker\n"]
 } -returnCodes error -match glob -result {*sweep columns disagree*}
 
 test transfer-missing {a missing file fails} -body {
@@ -206,16 +206,20 @@ test bin-amplitude-empty {no samples fails} -body {
     model::bin_amplitude {} 100e9 2.44e9
 } -returnCodes error -match glob -result {need two or more samples*}
 
-test samples-read {samples are read one a line} -body {
-    model::read_samples [write_file samples.txt " 1.0000000000e-03\n-2.5000000000e-03\n"]
+test samples-read {samples are read one a line, as Icarus writes them, up to the end marker} -body {
+    model::read_samples [write_file samples.txt "1.0000000000e-03\n-2.5000000000e-03\nend of data\n"]
 } -result {1.0000000000e-03 -2.5000000000e-03}
+
+test samples-no-marker {samples without the end marker fail} -body {
+    model::read_samples [write_file samples.txt "1.0000000000e-03\n-2.5000000000e-03\n"]
+} -returnCodes error -match glob -result {*has no end marker*}
 
 test samples-garbled {a garbled sample fails} -body {
     model::read_samples [write_file samples.txt " 1.0000000000e-03\nnan\n"]
 } -returnCodes error -match glob -result {*'nan' is not a number}
 
-test samples-empty {an empty file fails} -body {
-    model::read_samples [write_file samples.txt ""]
+test samples-empty {a file of the end marker alone fails} -body {
+    model::read_samples [write_file samples.txt "end of data\n"]
 } -returnCodes error -match glob -result {*holds no data}
 
 test two-tone {products 40 dB below the tones at -30 dBm: IIP3 -10 dBm} -body {
@@ -249,12 +253,12 @@ test two-tone-figures {a transient wave with products 40 dB below tones of -25 d
         }
         lappend lines [format "% .10e % .10e " $t $v]
     }
-    run two_tone_figures.tcl [write_file wave.txt [join $lines \n]\n] 120e-9 -25
+    run two_tone_figures.tcl [write_file wave.txt [join $lines \n]\n$rf::end_marker\n] 120e-9 -25
 } -result {0 {iip3_dbm = -5.000
 gain_db = 6.021}}
 
 test two-tone-figures-short {a wave short of its stop time fails} -body {
-    run two_tone_figures.tcl [write_file wave.txt " 0.0000000000e+00  1.0000000000e-03 \n 1.0000000000e-09  1.0000000000e-03 \n"] 120e-9 -25
+    run two_tone_figures.tcl [write_file wave.txt " 0.0000000000e+00  1.0000000000e-03 \n 1.0000000000e-09  1.0000000000e-03 \n$rf::end_marker\n"] 120e-9 -25
 } -match glob -result {1 {two_tone_figures: *short of the stop*}}
 
 test model-bench-outside {the model bench outside signoff fails} -body {

@@ -28,7 +28,7 @@ proc nf_text {{points 601}} {
         set f [expr {1e9 + $i * 6e9 / ($points - 1)}]
         lappend lines [format "% .10e % .10e " $f [expr {1.0 + $f / 1e9}]]
     }
-    return [join $lines \n]\n
+    return [join $lines \n]\n$rf::end_marker\n
 }
 
 # read_nf and value_at
@@ -129,6 +129,7 @@ module stand_in;
         for (int n = settle; n < settle + samples; n++) begin
             $fdisplay(handle, "%.10e", gain * amplitude * $sin(2.0 * 3.14159265358979323846 * tone_a_hz * n / 100e9));
         end
+        $fdisplay(handle, "end of data");
         $fclose(handle);
         $finish;
     end

@@ -13,6 +13,9 @@ proc write_file {name text} {
     return $path
 }
 
+# the line that ends every file a deck writes for a measurement
+set end "$rf::end_marker\n"
+
 proc read_file {path} {
     set handle [open $path r]
     set text [read $handle]
@@ -174,7 +177,7 @@ test tone-backwards {time that runs backwards is an error} -body {
 # reading files
 
 test read-sparams {a wrdata file of four S-parameters reads back} -body {
-    set path [write_file good.txt "[sp_row 1e9 {0.1 0.2} {3 -4} {0.01 0} {0.5 0.5}]\n[sp_row 2e9 {0 0} {1 0} {0 0} {0 0}]\n"]
+    set path [write_file good.txt "[sp_row 1e9 {0.1 0.2} {3 -4} {0.01 0} {0.5 0.5}]\n[sp_row 2e9 {0 0} {1 0} {0 0} {0 0}]\n$end"]
     set rows [rf::read_sparams $path]
     list [llength $rows] [lindex $rows 0 2] [format %.4f [rf::db [lindex $rows 0 2]]]
 } -result {2 {3.0000000000e+00 -4.0000000000e+00} 13.9794}
@@ -183,9 +186,10 @@ test read-sparams-missing {a missing file is an error} -body {
     rf::read_sparams [file join $scratch none.txt]
 } -returnCodes error -match glob -result {no data file*}
 
-test read-sparams-empty {an empty file is an error} -body {
-    rf::read_sparams [write_file empty.txt ""]
-} -returnCodes error -match glob -result {*holds no data}
+test read-sparams-empty {a file of the end marker alone is an error, and an empty one too} -body {
+    list [catch {rf::read_sparams [write_file empty.txt $end]} first] $first \
+        [catch {rf::read_sparams [write_file empty2.txt ""]} second] $second
+} -match glob -result {1 {*holds no data} 1 {*has no end marker*}}
 
 test read-sparams-garbled {a garbled number is an error} -body {
     set line [sp_row 1e9 {0.1 0.2} {3 -4} {0.01 0} {0.5 0.5}]
@@ -201,11 +205,11 @@ test read-sparams-nan {nan is no number} -body {
 } -returnCodes error -match glob -result {*is not a number}
 
 test read-sparams-columns {frequency columns that disagree are an error} -body {
-    rf::read_sparams [write_file columns.txt "[wrdata_line 1e9 0 0 1e9 1 0 2e9 0 0 1e9 0 0]\n"]
+    rf::read_sparams [write_file columns.txt "[wrdata_line 1e9 0 0 1e9 1 0 2e9 0 0 1e9 0 0]\n$end"]
 } -returnCodes error -match glob -result {*frequency columns disagree*}
 
 test log-figures {name = value lines are read by pattern} -body {
-    set path [write_file log.txt "noise\nnf_db = 3.25\nother = 2\n  nf_extra = -1.5E-05\n"]
+    set path [write_file log.txt "noise\nnf_db = 3.25\nother = 2\n  nf_extra = -1.5E-05\n${end}Note: done\n"]
     rf::log_figures $path nf_*
 } -result {nf_db 3.25 nf_extra -1.5E-05}
 
@@ -221,7 +225,7 @@ test log-figures-missing {a missing log is an error} -body {
 
 test read-sparams-real {a line as ngspice writes it, negative values and a three-digit exponent included} -body {
     set line " 2.4400000000e+09  1.0000000000e-01 -2.0000000000e-01  2.4400000000e+09 -5.0000000000e+00  0.0000000000e+00  2.4400000000e+09  1.0000000000e-300  0.0000000000e+00  2.4400000000e+09  5.0000000000e-01  5.0000000000e-01 "
-    set rows [rf::read_sparams [write_file real.txt $line\n]]
+    set rows [rf::read_sparams [write_file real.txt $line\n$end]]
     list [lindex $rows 0 2] [format %.4f [rf::db [lindex $rows 0 2]]]
 } -result {{-5.0000000000e+00 0.0000000000e+00} 13.9794}
 
@@ -287,7 +291,7 @@ proc wave_file {name stop steps} {
         set t [expr {$stop * $i / $steps}]
         lappend lines [wrdata_line $t [expr {sin(2 * acos(-1) * 1e9 * $t)}]]
     }
-    write_file $name [join $lines \n]\n
+    write_file $name [join $lines \n]\n$::end
 }
 
 test wave-reaches-stop {a waveform to its stop reads back whole} -body {
@@ -296,8 +300,8 @@ test wave-reaches-stop {a waveform to its stop reads back whole} -body {
 } -result {12001 1.1428600000e-08}
 
 test wave-stops-early {a waveform one step short of its stop is an error} -body {
-    set lines [lrange [split [string trim [read_file [wave_file early.txt 1.14286E-08 12000]]] \n] 0 end-1]
-    rf::read_wave [write_file early.txt [join $lines \n]\n] 1.14286E-08
+    set lines [lrange [split [string trim [read_file [wave_file early.txt 1.14286E-08 12000]]] \n] 0 end-2]
+    rf::read_wave [write_file early.txt [join $lines \n]\n$end] 1.14286E-08
 } -returnCodes error -match glob -result {*early.txt ends at 1.1427647617e-08 s, short of the stop at 1.14286E-08 s}
 
 test wave-stops-half {a waveform that stops halfway is an error} -body {
@@ -311,7 +315,7 @@ test wave-unparsed {a waveform with a third column is an error} -body {
 # echoed log lines
 
 test log-figures-real {echo lines as ngspice writes them, %G with a three-digit exponent} -body {
-    set path [write_file echo.log "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\ncentre_hz_00 = 5.25E+09\nstop_s_00 = 1.14286E-08\nstop_s_01 = 0.000629432\nstop_s_11 = -12\nstop_s_10 = 1E-150\n"]
+    set path [write_file echo.log "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\ncentre_hz_00 = 5.25E+09\nstop_s_00 = 1.14286E-08\nstop_s_01 = 0.000629432\nstop_s_11 = -12\nstop_s_10 = 1E-150\n${end}Note: Simulation executed from .control section \n"]
     rf::log_figures $path stop_s_*
 } -result {stop_s_00 1.14286E-08 stop_s_01 0.000629432 stop_s_11 -12 stop_s_10 1E-150}
 
@@ -346,7 +350,7 @@ test listing-real {a listing as print writes it: spaces in names, a repeated par
         {inoise_total_n.xdut.xcore.xinput.xm1.nsg13_lv_nmos_flicker = 0.0000000000e+00}
         {inoise_total_n.xdut.xcore.xinput.xm1.nsg13_lv_nmos_flicker = 9.8103210408e-31}
         {onoise_total_rload = -2.500000000e-13}
-    } \n]\n]
+    } \n]\n$end]
     set figures [rf::read_listing $path]
     list [dict size $figures] [dict get $figures {inoise_total_n.xdut.xcore.xinput.xrg.nr1_body 1/f noise}] [dict get $figures onoise_total_rload]
 } -result {5 7.8318668611e-32 -2.500000000e-13}
@@ -377,5 +381,51 @@ test listing-nan {nan and inf as print writes them are errors} -body {
 test listing-missing {a missing listing is an error} -body {
     rf::read_listing [file join $scratch nolisting.txt]
 } -returnCodes error -match glob -result {no listing*}
+
+# end markers
+
+test table-no-marker {a whole table without its end marker is an error} -body {
+    rf::read_sparams [write_file nomarker.txt "[sp_row 1e9 {0.5 0} {1 0} {0 0} {0.2 0}]\n"]
+} -returnCodes error -match glob -result {*nomarker.txt has no end marker 'end of data'*}
+
+test table-cut-at-line {a table cut at a line boundary is an error, not a shorter table} -body {
+    set rows "[sp_row 1e9 {0.5 0} {1 0} {0 0} {0.2 0}]\n[sp_row 2e9 {0.5 0} {1 0} {0 0} {0.2 0}]\n"
+    list [llength [rf::read_sparams [write_file whole.txt $rows$end]]] \
+        [catch {rf::read_sparams [write_file cutline.txt [lindex [split $rows \n] 0]\n]} message] $message
+} -match glob -result {2 1 {*cutline.txt has no end marker*}}
+
+test table-after-marker {a line after the end marker is an error} -body {
+    set row "[sp_row 1e9 {0.5 0} {1 0} {0 0} {0.2 0}]\n"
+    rf::read_sparams [write_file after.txt $row$end$row]
+} -returnCodes error -match glob -result {*after.txt line 3: data after the end marker}
+
+test table-marker-garbled {a marker with other words is no marker} -body {
+    rf::read_table [write_file othermarker.txt "[wrdata_line 1 2]\nend of data here\n"] 2
+} -returnCodes error -match glob -result {*line 2: expected 2 numbers}
+
+test listing-no-marker {a noise listing cut at a line boundary is an error} -body {
+    set lines "inoise_total = 6.4137789074e-13\ninoise_total_rload = 4.2161100000e-14\n"
+    list [dict size [rf::read_listing [write_file listing_whole.txt $lines$end]]] \
+        [catch {rf::read_listing [write_file listing_cutline.txt $lines]} message] $message
+} -match glob -result {2 1 {*listing_cutline.txt has no end marker*}}
+
+test listing-after-marker {a line after the marker is an error} -body {
+    rf::read_listing [write_file listing_after.txt "inoise_total = 6.4137789074e-13\n${end}inoise_total_rload = 4.2161100000e-14\n"]
+} -returnCodes error -match glob -result {*line 3: data after the end marker}
+
+test log-cut-in-value {a log cut inside its last value is an error, not 0.4 for 0.449} -body {
+    set log "sink_vds_min_00 = 0.312\nsink_vds_min_10 = 0.449\n"
+    list [rf::log_figures [write_file whole.log $log$end] sink_*] \
+        [catch {rf::log_figures [write_file cut_value.log [string range $log 0 end-3]] sink_*} message] $message
+} -match glob -result {{sink_vds_min_00 0.312 sink_vds_min_10 0.449} 1 {*cut_value.log has no end marker*}}
+
+test log-no-marker {a whole log without the marker is an error} -body {
+    rf::log_figures [write_file nomarker.log "nf_db = 3.25\n"] nf_*
+} -returnCodes error -match glob -result {*nomarker.log has no end marker 'end of data' after its figures*}
+
+test log-after-marker {a figure after the marker is an error, while other lines may follow it} -body {
+    list [catch {rf::log_figures [write_file after.log "nf_db = 3.25\n${end}nf_extra = 1\n"] nf_*} message] $message \
+        [rf::log_figures [write_file after2.log "nf_db = 3.25\n${end}other = 1\n"] nf_*]
+} -match glob -result {1 {*after.log: nf_extra after the end marker} {nf_db 3.25}}
 
 cleanupTests

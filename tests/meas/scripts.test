@@ -19,6 +19,9 @@ proc write_file {name text} {
     return $path
 }
 
+# the line that ends every file a deck writes for a measurement
+set end "end of data\n"
+
 proc read_file {path} {
     set handle [open $path r]
     set text [read $handle]
@@ -43,7 +46,7 @@ proc write_sweep {name points start stop} {
         set f [expr {$start + $i * ($stop - $start) / ($points - 1)}]
         lappend lines [wrdata_line $f 0.2 0 $f 5 0 $f 0.01 0 $f -0.3 0]
     }
-    write_file $name [join $lines \n]\n
+    write_file $name [join $lines \n]\n$::end
 }
 
 # sp_figures.tcl
@@ -57,7 +60,7 @@ mu_min = 2.64706
 mu_low_freq = 2.64706}}
 
 test sp-zero-s11 {an exactly matched port has no dB value and fails} -body {
-    set line "[wrdata_line 1e8 0 0 1e8 0.5 0 1e8 0.5 0 1e8 0 0]\n[wrdata_line 3e9 0 0 3e9 0.5 0 3e9 0.5 0 3e9 0 0]\n"
+    set line "[wrdata_line 1e8 0 0 1e8 0.5 0 1e8 0.5 0 1e8 0 0]\n[wrdata_line 3e9 0 0 3e9 0.5 0 3e9 0.5 0 3e9 0 0]\n$end"
     lindex [run sp_figures.tcl [write_file matched.txt $line] 2 1e8 3e9 2.44e9] 0
 } -result 1
 
@@ -75,7 +78,7 @@ test sp-missing {a missing sweep fails} -body {
 } -result 1
 
 test sp-garbled {a garbled sweep fails} -body {
-    lindex [run sp_figures.tcl [write_file garbled_sp.txt "1e9 0.1 zz\n"] 991 0.1e9 10e9 2.44e9] 0
+    lindex [run sp_figures.tcl [write_file garbled_sp.txt "1e9 0.1 zz\n$end"] 991 0.1e9 10e9 2.44e9] 0
 } -result 1
 
 test sp-usage {no arguments fail} -body {
@@ -101,7 +104,7 @@ test sp-few-points {a sweep with one point too few fails} -body {
 } -match glob -result {1 {sp_figures: sweep has 990 points, not 991*}}
 
 test sp-cut-number {a sweep whose last number is cut short fails} -body {
-    set text [read_file [write_sweep cut.txt 991 0.1e9 10e9]]
+    set text [string range [read_file [write_sweep cut.txt 991 0.1e9 10e9]] 0 end-[string length $end]]
     run sp_figures.tcl [write_file cut.txt [string range $text 0 end-13]] 991 0.1e9 10e9 2.44e9
 } -match glob -result {1 {sp_figures: *cut.txt line 991: '0.000' is not a number*}}
 
@@ -117,9 +120,14 @@ test sp-overflow {1e999 in the sweep fails} -body {
 } -match glob -result {1 {sp_figures: *overflow.txt line 1: '1.0000000000e+999' is not finite*}}
 
 test sp-unparsed {a line that is no wrdata row fails} -body {
-    set text [read_file [write_sweep unparsed.txt 991 0.1e9 10e9]]
-    run sp_figures.tcl [write_file unparsed.txt "$text\n"] 991 0.1e9 10e9 2.44e9
+    set text [string range [read_file [write_sweep unparsed.txt 991 0.1e9 10e9]] 0 end-[string length $end]]
+    run sp_figures.tcl [write_file unparsed.txt "$text\n$end"] 991 0.1e9 10e9 2.44e9
 } -match glob -result {1 {sp_figures: *unparsed.txt line 992: expected 12 numbers*}}
+
+test sp-no-marker {a whole sweep without its end marker fails} -body {
+    set text [string range [read_file [write_sweep nomarker.txt 991 0.1e9 10e9]] 0 end-[string length $end]]
+    run sp_figures.tcl [write_file nomarker.txt $text] 991 0.1e9 10e9 2.44e9
+} -match glob -result {1 {sp_figures: *nomarker.txt has no end marker 'end of data'*}}
 
 test sp-bad-arguments {a hex point count, an infinite centre and a fractional count fail} -body {
     set path [write_sweep arguments.txt 991 0.1e9 10e9]
@@ -130,23 +138,23 @@ test sp-bad-arguments {a hex point count, an infinite centre and a fractional co
 # worst_of.tcl
 
 test worst-power-max {the highest of four codes, in the middle of the log} -body {
-    set log [write_file power1.log "supply_mw_00 = 9.1\nsupply_mw_01 = 11.4\nsupply_mw_11 = 11.2\nsupply_mw_10 = 9.0\n"]
+    set log [write_file power1.log "supply_mw_00 = 9.1\nsupply_mw_01 = 11.4\nsupply_mw_11 = 11.2\nsupply_mw_10 = 9.0\n$end"]
     run worst_of.tcl $log supply_mw max supply_mw
 } -result {0 {supply_mw = 11.4}}
 
 test worst-power-max-other-order {the highest of four codes, last in the log} -body {
-    set log [write_file power2.log "supply_mw_01 = 9.1\nsupply_mw_00 = 9.0\nsupply_mw_10 = 9.2\nsupply_mw_11 = 11.5\n"]
+    set log [write_file power2.log "supply_mw_01 = 9.1\nsupply_mw_00 = 9.0\nsupply_mw_10 = 9.2\nsupply_mw_11 = 11.5\n$end"]
     run worst_of.tcl $log supply_mw max supply_mw
 } -result {0 {supply_mw = 11.5}}
 
 test worst-min-both-orders {the lowest, first and then last} -body {
-    set a [write_file min1.log "g_00 = 12\ng_01 = 15\ng_11 = 16\ng_10 = 14\n"]
-    set b [write_file min2.log "g_00 = 15\ng_01 = 16\ng_11 = 14\ng_10 = 12\n"]
+    set a [write_file min1.log "g_00 = 12\ng_01 = 15\ng_11 = 16\ng_10 = 14\n$end"]
+    set b [write_file min2.log "g_00 = 15\ng_01 = 16\ng_11 = 14\ng_10 = 12\n$end"]
     list [run worst_of.tcl $a g min g_min] [run worst_of.tcl $b g min g_min]
 } -result {{0 {g_min = 12}} {0 {g_min = 12}}}
 
 test worst-missing-code {a code missing from the log fails} -body {
-    set log [write_file power3.log "supply_mw_00 = 9.1\nsupply_mw_01 = 11.4\nsupply_mw_11 = 11.2\n"]
+    set log [write_file power3.log "supply_mw_00 = 9.1\nsupply_mw_01 = 11.4\nsupply_mw_11 = 11.2\n$end"]
     lindex [run worst_of.tcl $log supply_mw max supply_mw] 0
 } -result 1
 
@@ -171,6 +179,16 @@ test worst-cut {a last value cut short fails} -body {
     run worst_of.tcl $log supply_mw max supply_mw
 } -match glob -result {1 {worst_of: *supply_mw_10 = '1.12E' is not a number*}}
 
+test worst-cut-in-value {a log cut inside its last value fails, where it read 0.4 for 0.449} -body {
+    set log "sink_vds_min_00 = 0.512\nsink_vds_min_01 = 0.498\nsink_vds_min_11 = 0.503\nsink_vds_min_10 = 0.449\n"
+    list [run worst_of.tcl [write_file whole_sink.log $log$end] sink_vds_min min sink_vds_min_v] \
+        [run worst_of.tcl [write_file cut_sink.log [string range $log 0 end-3]] sink_vds_min min sink_vds_min_v]
+} -match glob -result {{0 {sink_vds_min_v = 0.449}} {1 {worst_of: *cut_sink.log has no end marker*}}}
+
+test worst-no-marker {a whole log without the end marker fails} -body {
+    run worst_of.tcl [write_file nomarker.log "g_00 = 12\ng_01 = 15\ng_11 = 16\ng_10 = 14\n"] g min g_min
+} -match glob -result {1 {worst_of: *nomarker.log has no end marker*}}
+
 # function_figures.tcl: a tone of known gain in each code
 
 # 30 cycles at 37 steps a cycle, ending on the stop time as echoed (six digits)
@@ -180,7 +198,7 @@ proc write_wave {name amplitude frequency stop} {
         set t [expr {$stop * $i / (37 * 30)}]
         lappend lines [wrdata_line $t [expr {$amplitude * sin(2 * acos(-1) * $frequency * $t)}]]
     }
-    write_file $name [join $lines \n]\n
+    write_file $name [join $lines \n]\n$::end
 }
 
 proc function_case {folder gains} {
@@ -194,7 +212,7 @@ proc function_case {folder gains} {
         append log "centre_hz_$code = [format %G $frequency]\nstop_s_$code = $stop\n"
         append log "sink_vds_min_$code = 0.3$code\noff_switch_v_$code = 1.1$code\ndevice_v_$code = 1.4$code\n"
     }
-    write_file $folder/run.log $log
+    write_file $folder/run.log $log$::end
     return [file join $::scratch $folder]
 }
 
@@ -235,14 +253,14 @@ test function-missing-wave {a missing waveform fails} -body {
 
 test function-missing-centre {a log without a code's centre fails} -body {
     set folder [function_case f4 {18 19 17 9.5}]
-    write_file f4/run.log "centre_hz_00 = 5.25E+09\n"
+    write_file f4/run.log "centre_hz_00 = 5.25E+09\n$end"
     lindex [run function_figures.tcl $folder] 0
 } -result 1
 
 test function-stops-early {a waveform one step short of its stop fails} -body {
     set folder [function_case f5 {18 19 17 9.5}]
-    set lines [lrange [split [string trim [read_file [file join $folder out_11.txt]]] \n] 0 end-1]
-    write_file f5/out_11.txt [join $lines \n]\n
+    set lines [lrange [split [string trim [read_file [file join $folder out_11.txt]]] \n] 0 end-2]
+    write_file f5/out_11.txt [join $lines \n]\n$end
     run function_figures.tcl $folder
 } -match glob -result {1 {function_figures: *out_11.txt ends at 1.2284023333e-08 s, short of the stop at 1.22951E-08 s*}}
 
@@ -260,6 +278,13 @@ test function-garbled-stop {a stop time cut short fails} -body {
     run function_figures.tcl $folder
 } -match glob -result {1 {function_figures: *stop_s_10 = '5.71429E-0' is not a number*}}
 
+test function-no-marker {a waveform without its end marker fails} -body {
+    set folder [function_case f8 {18 19 17 9.5}]
+    set text [read_file [file join $folder source_01.txt]]
+    write_file f8/source_01.txt [string range $text 0 end-[string length $end]]
+    run function_figures.tcl $folder
+} -match glob -result {1 {function_figures: *source_01.txt has no end marker*}}
+
 # noise_top.tcl
 
 test noise-top-order {contributors by share, parts and the total left out} -body {
@@ -268,7 +293,7 @@ test noise-top-order {contributors by share, parts and the total left out} -body
 contributor r.xdut.xlg.rs 25.0%}}
 
 test noise-top-no-total {a file without the total fails} -body {
-    lindex [run noise_top.tcl [write_file nototal.txt "inoise_total_r1 = 1.0000000000e-12\n"]] 0
+    lindex [run noise_top.tcl [write_file nototal.txt "inoise_total_r1 = 1.0000000000e-12\n$end"]] 0
 } -result 1
 
 test noise-top-real {a listing with the shapes of a real one: shares known, parts, onoise and repeats left out} -body {
@@ -279,14 +304,19 @@ contributor r.xdut.xlg.rs 20.0%
 contributor rload 10.0%}}
 
 test noise-top-unparsed {a line that is no print line fails} -body {
-    set text [read_file [file join $cases noise_listing.txt]]
-    run noise_top.tcl [write_file unparsed_noise.txt "${text}inoise_total_rref 2.0000000000e-14\n"]
+    set text [string range [read_file [file join $cases noise_listing.txt]] 0 end-[string length $end]]
+    run noise_top.tcl [write_file unparsed_noise.txt "${text}inoise_total_rref 2.0000000000e-14\n$end"]
 } -match glob -result {1 {noise_top: *line 12: not a 'name = value' line*}}
 
 test noise-top-cut {a listing whose last value is cut short fails} -body {
-    set text [read_file [file join $cases noise_listing.txt]]
+    set text [string range [read_file [file join $cases noise_listing.txt]] 0 end-[string length $end]]
     run noise_top.tcl [write_file cut_noise.txt [string range $text 0 end-5]]
 } -match glob -result {1 {noise_top: *line 11: '*' is not a number*}}
+
+test noise-top-cut-at-line {a listing cut at a line boundary fails} -body {
+    set lines [split [string trimright [read_file [file join $cases noise_listing.txt]] \n] \n]
+    run noise_top.tcl [write_file cutline_noise.txt [join [lrange $lines 0 end-2] \n]\n]
+} -match glob -result {1 {noise_top: *cutline_noise.txt has no end marker*}}
 
 test noise-top-overflow {a contributor of 1e999 fails} -body {
     set text "inoise_total = 4.0000000000e-12\ninoise_total_rload = 1.0000000000e+999\n"
