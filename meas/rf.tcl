@@ -208,6 +208,22 @@ proc rf::db_at {rows index frequency} {
     return [value_at [lmap row $rows {list [lindex $row 0] [db [lindex $row $index]]}] $frequency]
 }
 
+# dB of one parameter over a channel: both edges, linear in frequency between points
+# as db_at reads them, and every point of the sweep between the edges
+proc rf::db_over {rows index low high} {
+    if {$low >= $high} {
+        error "channel edges $low and $high Hz do not rise"
+    }
+    set values [list [db_at $rows $index $low] [db_at $rows $index $high]]
+    foreach row $rows {
+        set f [lindex $row 0]
+        if {$f > $low && $f < $high} {
+            lappend values [db [lindex $row $index]]
+        }
+    }
+    return $values
+}
+
 proc rf::mu_rows {rows fmin fmax} {
     set values {}
     foreach row $rows {

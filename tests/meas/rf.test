@@ -93,6 +93,17 @@ test db-at-outside {a frequency outside the sweep is an error} -body {
     rf::db_at $rows 2 5e9
 } -returnCodes error -match glob -result {*outside the sweep}
 
+test db-over {a channel holds both interpolated edges and the points between, not those outside} -body {
+    set rows [list [list 1e9 {0 0} {0.1 0} {0 0} {0 0}] [list 2e9 {0 0} {1 0} {0 0} {0 0}] \
+        [list 3e9 {0 0} {0.1 0} {0 0} {0 0}] [list 4e9 {0 0} {0.01 0} {0 0} {0 0}]]
+    lmap value [rf::db_over $rows 2 1.5e9 2.75e9] {format %.2f $value}
+} -result {-10.00 -15.00 0.00}
+
+test db-over-outside {a channel edge outside the sweep, or edges that do not rise, are errors} -body {
+    set rows [list [list 1e9 {0 0} {0.1 0} {0 0} {0 0}] [list 2e9 {0 0} {1 0} {0 0} {0 0}]]
+    list [catch {rf::db_over $rows 2 1.5e9 2.5e9} first] $first [catch {rf::db_over $rows 2 1.8e9 1.2e9} second] $second
+} -result {1 {2.5e9 Hz lies outside the sweep} 1 {channel edges 1.8e9 and 1.2e9 Hz do not rise}}
+
 test db-zero {a zero magnitude is an error, not minus infinity} -body {
     rf::db {0 0}
 } -returnCodes error -match glob -result {zero magnitude*}

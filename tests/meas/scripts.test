@@ -52,33 +52,39 @@ proc write_sweep {name points start stop} {
 # sp_figures.tcl
 
 test sp-attenuator {a 6 dB attenuator with S11 = S22 = 0.1: S21 -6.02 dB, mu 0.99/0.374} -body {
-    run sp_figures.tcl [file join $cases sp_attenuator.txt] 4 0.1e9 10e9 2.44e9
+    run sp_figures.tcl [file join $cases sp_attenuator.txt] 4 0.1e9 10e9 2.44e9 2.4e9 2.4835e9
 } -result {0 {s21_db = -6.0206
 s11_db = -20.0000
 s22_db = -20.0000
 mu_min = 2.64706
-mu_low_freq = 2.64706}}
+mu_low_freq = 2.64706
+mu_inband_min = 2.64706
+s11_channel_max_db = -20.0000
+s21_channel_min_db = -6.0206}}
 
 test sp-zero-s11 {an exactly matched port has no dB value and fails} -body {
     set line "[wrdata_line 1e8 0 0 1e8 0.5 0 1e8 0.5 0 1e8 0 0]\n[wrdata_line 3e9 0 0 3e9 0.5 0 3e9 0.5 0 3e9 0 0]\n$end"
-    lindex [run sp_figures.tcl [write_file matched.txt $line] 2 1e8 3e9 2.44e9] 0
+    lindex [run sp_figures.tcl [write_file matched.txt $line] 2 1e8 3e9 2.44e9 2.4e9 2.4835e9] 0
 } -result 1
 
-test sp-bandpass {band-pass case: gain, match and a positive rejection} -body {
-    run sp_figures.tcl [file join $cases sp_bandpass.txt] 4 0.1e9 10e9 2.44e9 5.25e9
+test sp-bandpass {band-pass case: gain, match, the channel's least S21 at its lower edge between 0.1 and 2.44 GHz, and a positive rejection} -body {
+    run sp_figures.tcl [file join $cases sp_bandpass.txt] 4 0.1e9 10e9 2.44e9 2.4e9 2.4835e9 5.25e9
 } -result {0 {s21_db = 13.9794
 s11_db = -13.9794
 s22_db = -10.4576
-mu_min = *
-mu_low_freq = *
-rejection_db = 20.0000}} -match glob
+mu_min = 2.92683
+mu_low_freq = 3.32410
+mu_inband_min = 2.92683
+s11_channel_max_db = -13.9794
+s21_channel_min_db = 13.3986
+rejection_db = 20.0000}}
 
 test sp-missing {a missing sweep fails} -body {
-    lindex [run sp_figures.tcl [file join $scratch none.txt] 991 0.1e9 10e9 2.44e9] 0
+    lindex [run sp_figures.tcl [file join $scratch none.txt] 991 0.1e9 10e9 2.44e9 2.4e9 2.4835e9] 0
 } -result 1
 
 test sp-garbled {a garbled sweep fails} -body {
-    lindex [run sp_figures.tcl [write_file garbled_sp.txt "1e9 0.1 zz\n$end"] 991 0.1e9 10e9 2.44e9] 0
+    lindex [run sp_figures.tcl [write_file garbled_sp.txt "1e9 0.1 zz\n$end"] 991 0.1e9 10e9 2.44e9 2.4e9 2.4835e9] 0
 } -result 1
 
 test sp-usage {no arguments fail} -body {
@@ -88,52 +94,151 @@ test sp-usage {no arguments fail} -body {
 # sp_figures.tcl against the deck's sweep, sp lin 991 0.1e9 10e9
 
 test sp-whole-sweep {the deck's whole sweep passes with the amplifier's known figures} -body {
-    run sp_figures.tcl [write_sweep whole.txt 991 0.1e9 10e9] 991 0.1e9 10e9 2.44e9
+    run sp_figures.tcl [write_sweep whole.txt 991 0.1e9 10e9] 991 0.1e9 10e9 2.44e9 2.4e9 2.4835e9
 } -match glob -result {0 {s21_db = 13.9794
 s11_db = -13.9794
 s22_db = -10.4576
 mu_min = 2.92683
-mu_low_freq = 2.92683}}
+mu_low_freq = 2.92683
+mu_inband_min = 2.92683
+s11_channel_max_db = -13.9794
+s21_channel_min_db = 13.9794}}
 
 test sp-short-sweep {a sweep that ends at 6 GHz fails} -body {
-    run sp_figures.tcl [write_sweep short.txt 991 0.1e9 6e9] 991 0.1e9 10e9 2.44e9
+    run sp_figures.tcl [write_sweep short.txt 991 0.1e9 6e9] 991 0.1e9 10e9 2.44e9 2.4e9 2.4835e9
 } -match glob -result {1 {sp_figures: sweep ends at 6.0000000000e+09 Hz, not 10e9 Hz*}}
 
 test sp-few-points {a sweep with one point too few fails} -body {
-    run sp_figures.tcl [write_sweep few.txt 990 0.1e9 10e9] 991 0.1e9 10e9 2.44e9
+    run sp_figures.tcl [write_sweep few.txt 990 0.1e9 10e9] 991 0.1e9 10e9 2.44e9 2.4e9 2.4835e9
 } -match glob -result {1 {sp_figures: sweep has 990 points, not 991*}}
 
 test sp-cut-number {a sweep whose last number is cut short fails} -body {
     set text [string range [read_file [write_sweep cut.txt 991 0.1e9 10e9]] 0 end-[string length $end]]
-    run sp_figures.tcl [write_file cut.txt [string range $text 0 end-13]] 991 0.1e9 10e9 2.44e9
+    run sp_figures.tcl [write_file cut.txt [string range $text 0 end-13]] 991 0.1e9 10e9 2.44e9 2.4e9 2.4835e9
 } -match glob -result {1 {sp_figures: *cut.txt line 991: '0.000' is not a number*}}
 
 test sp-hex {a hex number in the sweep fails} -body {
     set text [read_file [write_sweep hex.txt 991 0.1e9 10e9]]
-    run sp_figures.tcl [write_file hex.txt [string map {" 5.0000000000e+00 " " 0x5 "} $text]] 991 0.1e9 10e9 2.44e9
+    run sp_figures.tcl [write_file hex.txt [string map {" 5.0000000000e+00 " " 0x5 "} $text]] 991 0.1e9 10e9 2.44e9 2.4e9 2.4835e9
 } -match glob -result {1 {sp_figures: *hex.txt line 1: '0x5' is not a number*}}
 
 test sp-overflow {1e999 in the sweep fails} -body {
     set text [read_file [write_sweep overflow.txt 991 0.1e9 10e9]]
     set text [string map {" 1.0000000000e-02 " " 1.0000000000e+999 "} $text]
-    run sp_figures.tcl [write_file overflow.txt $text] 991 0.1e9 10e9 2.44e9
+    run sp_figures.tcl [write_file overflow.txt $text] 991 0.1e9 10e9 2.44e9 2.4e9 2.4835e9
 } -match glob -result {1 {sp_figures: *overflow.txt line 1: '1.0000000000e+999' is not finite*}}
 
 test sp-unparsed {a line that is no wrdata row fails} -body {
     set text [string range [read_file [write_sweep unparsed.txt 991 0.1e9 10e9]] 0 end-[string length $end]]
-    run sp_figures.tcl [write_file unparsed.txt "$text\n$end"] 991 0.1e9 10e9 2.44e9
+    run sp_figures.tcl [write_file unparsed.txt "$text\n$end"] 991 0.1e9 10e9 2.44e9 2.4e9 2.4835e9
 } -match glob -result {1 {sp_figures: *unparsed.txt line 992: expected 12 numbers*}}
 
 test sp-no-marker {a whole sweep without its end marker fails} -body {
     set text [string range [read_file [write_sweep nomarker.txt 991 0.1e9 10e9]] 0 end-[string length $end]]
-    run sp_figures.tcl [write_file nomarker.txt $text] 991 0.1e9 10e9 2.44e9
+    run sp_figures.tcl [write_file nomarker.txt $text] 991 0.1e9 10e9 2.44e9 2.4e9 2.4835e9
 } -match glob -result {1 {sp_figures: *nomarker.txt has no end marker 'end of data'*}}
 
 test sp-bad-arguments {a hex point count, an infinite centre and a fractional count fail} -body {
     set path [write_sweep arguments.txt 991 0.1e9 10e9]
-    list [run sp_figures.tcl $path 0x3DF 0.1e9 10e9 2.44e9] [run sp_figures.tcl $path 991 0.1e9 10e9 1e999] \
-        [run sp_figures.tcl $path 991.5 0.1e9 10e9 2.44e9]
+    list [run sp_figures.tcl $path 0x3DF 0.1e9 10e9 2.44e9 2.4e9 2.4835e9] [run sp_figures.tcl $path 991 0.1e9 10e9 1e999 2.4e9 2.4835e9] \
+        [run sp_figures.tcl $path 991.5 0.1e9 10e9 2.44e9 2.4e9 2.4835e9]
 } -match glob -result {{1 {sp_figures: '0x3DF' is not a number*}} {1 {sp_figures: '1e999' is not finite*}} {1 {sp_figures: point count '991.5'*}}}
+
+# A unilateral sweep, sp lin 991 0.1e9 10e9, from a profile {f} -> {S11_dB S21_dB |S22|}.
+# With S12 = 0 and |S11| below 1, mu is 1/|S22|.
+proc write_profile {name profile} {
+    set lines {}
+    for {set i 0} {$i < 991} {incr i} {
+        set f [expr {0.1e9 + $i * 10e6}]
+        lassign [apply $profile $f] s11_db s21_db s22
+        # S11 is held below 0 dB far from the channel, where |S11| = 1 leaves mu undefined
+        set s11_db [expr {min($s11_db, -3.0)}]
+        lappend lines [wrdata_line $f [expr {10 ** ($s11_db / 20.0)}] 0 $f [expr {10 ** ($s21_db / 20.0)}] 0 \
+            $f 0 0 $f $s22 0]
+    }
+    write_file $name [join $lines \n]\n$::end
+}
+
+# the figure lines named in names, from a run's output
+proc figures {result names} {
+    lassign $result status output
+    set picked [list $status]
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value] && $name in $names} {
+            lappend picked $name $value
+        }
+    }
+    return $picked
+}
+
+test sp-inband-mu {mu 1.25 at 0.1 and 0.49 GHz is left out of the in-band least, mu 2 at 6 GHz is taken} -body {
+    set path [write_profile inband.txt {{f} {
+        set s22 0.25
+        if {$f < 0.15e9 || abs($f - 0.49e9) < 1} { set s22 0.8 }
+        if {abs($f - 6e9) < 1} { set s22 0.5 }
+        list -15 12 $s22
+    }}]
+    figures [run sp_figures.tcl $path 991 0.1e9 10e9 2.44e9 2.4e9 2.4835e9] {mu_min mu_low_freq mu_inband_min}
+} -result {0 mu_min 1.25000 mu_low_freq 1.25000 mu_inband_min 2.00000}
+
+test sp-inband-mu-edge {a point at 0.5 GHz counts as in band, and the least sits at 10 GHz in the other order} -body {
+    set first [write_profile inband_edge.txt {{f} {
+        list -15 12 [expr {abs($f - 0.5e9) < 1 ? 0.4 : abs($f - 10e9) < 1 ? 0.3 : 0.25}]
+    }}]
+    set last [write_profile inband_last.txt {{f} {
+        list -15 12 [expr {abs($f - 0.5e9) < 1 ? 0.3 : abs($f - 10e9) < 1 ? 0.4 : 0.25}]
+    }}]
+    list [figures [run sp_figures.tcl $first 991 0.1e9 10e9 2.44e9 2.4e9 2.4835e9] mu_inband_min] \
+        [figures [run sp_figures.tcl $last 991 0.1e9 10e9 2.44e9 2.4e9 2.4835e9] mu_inband_min]
+} -result {{0 mu_inband_min 2.50000} {0 mu_inband_min 2.50000}}
+
+# Channel 2.400 to 2.4835 GHz: S11 and S21 linear in dB over frequency, so that the
+# interpolated edges read exactly; the high edge lies between the points at 2.48 and 2.49 GHz.
+test sp-channel-low-edge {S11 falling and S21 rising across the channel: both worsts at 2.400 GHz} -body {
+    set path [write_profile channel_low.txt {{f} {
+        set x [expr {($f - 2.44e9) / 1e9}]
+        list [expr {-10 - 20 * $x}] [expr {12 + 20 * $x}] 0.25
+    }}]
+    figures [run sp_figures.tcl $path 991 0.1e9 10e9 2.44e9 2.4e9 2.4835e9] {s11_db s11_channel_max_db s21_channel_min_db}
+} -result {0 s11_db -10.0000 s11_channel_max_db -9.2000 s21_channel_min_db 11.2000}
+
+test sp-channel-high-edge {S11 rising and S21 falling across the channel: both worsts at 2.4835 GHz, interpolated} -body {
+    set path [write_profile channel_high.txt {{f} {
+        set x [expr {($f - 2.44e9) / 1e9}]
+        list [expr {-10 + 20 * $x}] [expr {12 - 20 * $x}] 0.25
+    }}]
+    figures [run sp_figures.tcl $path 991 0.1e9 10e9 2.44e9 2.4e9 2.4835e9] {s11_channel_max_db s21_channel_min_db}
+} -result {0 s11_channel_max_db -9.1300 s21_channel_min_db 11.1300}
+
+test sp-channel-middle {an S11 peak and an S21 dip at 2.45 GHz, inside the channel, are the worsts} -body {
+    set path [write_profile channel_middle.txt {{f} {
+        set x [expr {abs($f - 2.45e9) / 1e9}]
+        list [expr {-8 - 40 * $x}] [expr {9 + 40 * $x}] 0.25
+    }}]
+    figures [run sp_figures.tcl $path 991 0.1e9 10e9 2.44e9 2.4e9 2.4835e9] {s11_db s11_channel_max_db s21_channel_min_db}
+} -result {0 s11_db -8.4000 s11_channel_max_db -8.0000 s21_channel_min_db 9.0000}
+
+test sp-channel-other-bands {the 5.15 to 5.35 GHz channel: a peak at 5.3 GHz, and worsts at each edge} -body {
+    set peak [write_profile channel_5g2.txt {{f} {
+        set x [expr {abs($f - 5.3e9) / 1e9}]
+        list [expr {-7 - 30 * $x}] [expr {10 + 30 * $x}] 0.25
+    }}]
+    set slope [write_profile channel_5g2_slope.txt {{f} {
+        set x [expr {($f - 5.25e9) / 1e9}]
+        list [expr {-9 - 10 * $x}] [expr {11 - 10 * $x}] 0.25
+    }}]
+    list [figures [run sp_figures.tcl $peak 991 0.1e9 10e9 5.25e9 5.15e9 5.35e9] {s11_channel_max_db s21_channel_min_db}] \
+        [figures [run sp_figures.tcl $slope 991 0.1e9 10e9 5.25e9 5.15e9 5.35e9] {s11_channel_max_db s21_channel_min_db}]
+} -result {{0 s11_channel_max_db -7.0000 s21_channel_min_db 10.0000} {0 s11_channel_max_db -8.0000 s21_channel_min_db 10.0000}}
+
+test sp-channel-outside {a channel reaching past the sweep fails, at either end} -body {
+    set path [write_sweep channel_outside.txt 991 0.1e9 10e9]
+    list [run sp_figures.tcl $path 991 0.1e9 10e9 2.44e9 9.9e9 10.1e9] [run sp_figures.tcl $path 991 0.1e9 10e9 2.44e9 0.05e9 0.2e9]
+} -match glob -result {{1 {sp_figures: 10.1e9 Hz lies outside the sweep*}} {1 {sp_figures: 0.05e9 Hz lies outside the sweep*}}}
+
+test sp-channel-reversed {channel edges that do not rise fail} -body {
+    run sp_figures.tcl [write_sweep channel_reversed.txt 991 0.1e9 10e9] 991 0.1e9 10e9 2.44e9 2.4835e9 2.4e9
+} -match glob -result {1 {sp_figures: channel edges 2.4835e9 and 2.4e9 Hz do not rise*}}
 
 # worst_of.tcl
 
