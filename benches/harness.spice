@@ -15,14 +15,15 @@ rbond_vdd bond_vdd vdd 0.1
 lbond_vss vss bond_vss {lvss}
 rbond_vss bond_vss 0 0.05
 
-* 100 uA bench reference with its 1 Mohm output resistance
-iref board_vdd ibias 100u
+* bench reference with its 1 Mohm output resistance, 100 uA unless a row sets iref
+.param iref=100u
+iref board_vdd ibias {iref}
 rref board_vdd ibias 1meg
 
-* band pins at code b1 b0, stepping to c1 c0 at tchange with 1 ns edges
-* (by default never)
-.param c1={b1} c0={b0} tchange=1
-vband0 band0_drive 0 pwl(0 {b0*vdd} {tchange} {b0*vdd} {tchange+1n} {c0*vdd})
+* band pins at code b1 b0, stepping to c1 c0 at tchange and back to b1 b0 at
+* tback, with 1 ns edges (by default never)
+.param c1={b1} c0={b0} tchange=1 tback=2
+vband0 band0_drive 0 pwl(0 {b0*vdd} {tchange} {b0*vdd} {tchange+1n} {c0*vdd} {tback} {c0*vdd} {tback+1n} {b0*vdd})
 rband0 band0_drive band0 1k
-vband1 band1_drive 0 pwl(0 {b1*vdd} {tchange} {b1*vdd} {tchange+1n} {c1*vdd})
+vband1 band1_drive 0 pwl(0 {b1*vdd} {tchange} {b1*vdd} {tchange+1n} {c1*vdd} {tback} {c1*vdd} {tback+1n} {b1*vdd})
 rband1 band1_drive band1 1k

@@ -1,4 +1,4 @@
-* noise_5g2: noise figure at 5.25 GHz, 5.2 GHz mode
+* noise_5g2: noise figure at 5.25 GHz and at the channel's edges, 5.2 GHz mode
 .include spice/chotune.spice
 .include benches/harness.spice
 .param b1=0 b0=0
@@ -22,6 +22,16 @@ let excess = inoise_spectrum[0]
 let factor = 1 + excess / (4 * 1.380649e-23 * 290 * 50)
 let nf = 10 * log10(factor)
 echo "nf_db = $&nf"
+
+* the channel's edges, 5.15 and 5.35 GHz, as the two points of a second run,
+* whose spectrum is noise3
+noise v(rf_out) vin lin 2 5.15e9 5.35e9
+setplot noise3
+let edges = 10 * log10(1 + inoise_spectrum / (4 * 1.380649e-23 * 290 * 50))
+let nf_low = edges[0]
+let nf_high = edges[1]
+echo "nf_low_db = $&nf_low"
+echo "nf_high_db = $&nf_high"
 
 * contributors over the 1 MHz above the centre
 setplot noise2
