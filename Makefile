@@ -10,7 +10,7 @@ LAYOUTS := $(foreach cell,$(CELLS),build/layout/$(cell)/$(cell).gds)
 CORE := build/layout/chotune_core/chotune_core.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout sim test model records plots results crossings clean
+.PHONY: all netlists layout sim test model records plots results crossings wires clean
 
 all: netlists layout
 
@@ -72,13 +72,13 @@ model:
 	vvp -n build/model/chotune_tb.vvp | tee build/model/chotune_tb.log
 	@grep -q '^PASS chotune_tb$$' build/model/chotune_tb.log && ! grep -q '^FAIL' build/model/chotune_tb.log
 
-# Records outside CI: the transistors' two-tone test and a band change on the
-# extracted core, and the model's two-tone sweep against input power at tt
+# Records outside CI: the transistors' two-tone test and a band change each way on
+# the extracted core, and the model's two-tone sweep against input power at tt
 records: netlists layout
 	@mkdir -p build/records
 	signoff sim benches/extracted_records.toml two_tone --corner tt,ss_hot --at tone_dbm=-35,-25 \
 	    --out build/records/two_tone -j 2 | tee build/records/two_tone.txt
-	signoff sim benches/extracted_records.toml band_change --corner tt,ss_hot,ss_cold,ff_cold \
+	signoff sim benches/extracted_records.toml band_change band_change_2g4 --corner tt,ss_hot,ss_cold,ff_cold \
 	    --out build/records/band_change -j 2 | tee build/records/band_change.txt
 	signoff sim signoff/chotune.toml model --corner tt --out build/records/model
 	tclsh meas/iip3_sweep.tcl build/records/model/spec/model/tt -40 0 5 | tee build/records/iip3_sweep.txt
@@ -99,6 +99,20 @@ results:
 # every bench at five crossed corners, outside CI
 crossings: netlists layout
 	signoff run benches/crossings.toml
+
+# The four S-parameter benches over a dense grid of bond wires at three corners,
+# outside CI, then the least mu, the least in-band mu and the worst S11 of each
+# pin code. The reference is held at 100 uA, or the rows at 90 uA would double
+# the grid. WIRE_BENCHES and WIRE_CORNERS narrow it for a check.
+WIRE_BENCHES := sp_2g4 sp_3g5 sp_5g2 sp_5g2_alt
+WIRE_CORNERS := tt,ss_hot,ff_cold
+WIRE_JOBS := 3
+
+wires: netlists layout
+	signoff sim signoff/chotune.toml $(WIRE_BENCHES) --corner $(WIRE_CORNERS) --samples 0 \
+	    --at lsupply=0.25n,0.5n,1n,2n --at lvss=0.2n,0.25n,0.3n,0.4n --at iref=100u --out build/wires -j $(WIRE_JOBS) \
+	    > build/wires.txt; status=$$?; cat build/wires.txt; exit $$status
+	tclsh meas/wires_summary.tcl build/wires $(WIRE_BENCHES) | tee build/wires_summary.md
 
 clean:
 	rm -rf build

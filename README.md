@@ -110,6 +110,7 @@ make records           # two-tone, band change and power records on the extracte
 make plots             # the datasheet's plots in doc/plots, from their own runs
 make results           # the results tables of this file and the datasheet, from the last signoff run
 make crossings         # every bench at five crossed corners as well, outside CI
+make wires             # the S-parameter benches over a dense grid of bond wires at tt, ss_hot and ff_cold, outside CI
 ```
 
 The decks take their device models, temperature and vdd from signoff, which writes
@@ -133,7 +134,7 @@ records that probe devices by name run on the schematics with
 | IHP SG13G2 kit under $PDK_ROOT | device models (sg13_lv_nmos and pmos, cap_cmim, rppd), xschem symbols, Magic device generators and the DRC deck |
 | Tcl 8.6 with tcllib and tcltest | the measurements in meas/, the model's fit and their tests |
 | Icarus Verilog 13 and Verilator 5 | run and lint the model (model/chotune.sv) |
-| gnuplot | draws the datasheet's plots (make plots, outside CI) |
+| gnuplot | draws the datasheet's plots (make plots, outside CI); CI installs it from Debian for the plot tests |
 | GNU make | the build |
 
 ## Layout of the repository
