@@ -266,11 +266,14 @@ least 1.039 at ff_cold). The vss wire carries the output's return current as wel
 as the input loop's, so the package must hold it to 0.25 nH: at 0.3 nH with 2 nH
 of vdd wire, mu falls to 0.84 (schematic, design notes).
 
-**Band change.** After the band pins step from 2.4 to 5.2 GHz mode (1 ns edges
-through 1 kohm) under a -30 dBm tone at 5.25 GHz, the output settles within 1 dB of
-its final amplitude in 15.2 ns at tt, ss_hot and ff_cold and 11.4 ns at ss_cold
-(band_change record, extracted core, read in windows of 10 cycles, 1.9 ns). The
-switch gates sit behind 23 kohm of rppd, which sets that time.
+**Band change.** After the band pins step from 5.2 to 2.4 GHz mode (1 ns edges
+through 1 kohm) under a -30 dBm tone at 2.44 GHz, the output stays within 1 dB of
+its steady amplitude, read 3 us after the step, from 32.8 ns at tt (band_change_2g4
+record, extracted core, windows of 10 cycles). The bias currents settle to 2% in
+1.2 to 1.5 us over the corners (bias_settle bench), which moves the gain by about
+0.6 dB after the first 100 ns. From 2.4 to 5.2 GHz mode the output settled in
+15.2 ns at tt against its amplitude 80 ns after the step; that direction has not
+been run to 3 us yet.
 
 **A -10 dBm blocker.** A -10 dBm tone at a band centre drives the LNA into
 compression and swings the tank about 1 V around vdd. The largest voltage between

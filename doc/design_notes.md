@@ -360,11 +360,19 @@ From -35 to -20 dBm the products rise 3 dB for each dB and IIP3 reads -5.0 to
 1 MHz bin, and above -15 dBm the output saturates near -2.5 dBm, so neither end
 reads an intercept. `make records` now runs the sweep on the noiseless build.
 
-**Band change.** With the band pins stepped from 2.4 to 5.2 GHz mode (1 ns edges
-through 1 kohm) under a -30 dBm tone at 5.25 GHz, the output settles within 1 dB
-of its final amplitude 15.2 ns after the step at tt, ss_hot and ff_cold and
-11.4 ns at ss_cold (band_change record, extracted core, windows of 10 cycles). The switch gates behind their
-23 kohm rppd set that time.
+**Band change.** The band change records step the band pins (1 ns edges through
+1 kohm) under a -30 dBm tone at the new band's centre and hold the output's
+amplitude, in windows of 10 cycles, to its steady state from 3 us after the step.
+From 5.2 to 2.4 GHz mode at 2.44 GHz the output stays within 1 dB of it from
+32.8 ns at tt (band_change_2g4 record, extracted core), while the amplitude still
+rises 0.6 dB from 100 ns to 3 us as the input stage's current settles. From 2.4 to
+5.2 GHz mode at 5.25 GHz the output settled in 15.2 ns at tt, ss_hot and ff_cold
+and 11.4 ns at ss_cold against the window ending 80 ns after the step; that
+direction has not yet been run to 3 us (about an hour a corner). The switch gates
+behind their 23 kohm rppd set the first nanoseconds. Without a tone, the input
+stage's current stays within 2% of its steady state from 1.2 to 1.5 us after a
+change from code 00 to 11 and back, and the rest of the supply current within
+20 ns (bias_settle bench).
 
 ## Planted faults
 
