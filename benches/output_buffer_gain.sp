@@ -1,6 +1,6 @@
 * output_buffer_gain: follower gain at 2.44 GHz into 50 ohm, and the sink's headroom
 vsupply vdd 0 {vdd}
-vdrain vdd vdd_buffer 0
+vdrain vdd vdd_out 0
 
 * tank sits at vdd through Ld in the LNA, and 150 ohm stands in for the tank's impedance
 vsignal source 0 dc {vdd} ac 1
@@ -11,7 +11,7 @@ rload rf_out 0 50
 ireplica vdd vsink 100u
 xreplica vsink vsink 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 
-xdut tank rf_out vsink vdd_buffer 0 output_buffer
+xdut tank rf_out vsink vdd_out 0 0 output_buffer
 
 .control
 set num_threads=1

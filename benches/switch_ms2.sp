@@ -1,15 +1,16 @@
 * switch_ms2: on-resistance of the Lg capacitor switch and what it leaves across Lg when off
 vhigh high 0 {vdd}
 
-* switch on, C1 branch driven from rf_in and lg_b grounded through a sense source
+* switch on, C1 branch driven from rf_in and lg_b grounded through a sense
+* source, MS6 off with lg_m grounded
 vdrive rf_in 0 dc 0 ac 1
 vsense lg_b 0 0
-xon rf_in lg_b high 0 0 gate_switch
+xon rf_in 0 lg_b high 0 0 0 gate_switch
 
 * off
 vdrive_off rf_in_off 0 dc 0 ac 1
 vsense_off lg_b_off 0 0
-xoff rf_in_off lg_b_off 0 high 0 gate_switch
+xoff rf_in_off 0 lg_b_off 0 high 0 0 gate_switch
 
 .control
 set num_threads=1

@@ -29,8 +29,9 @@ set filter_bars 8           ;# RB and RK, 96 um of rppd, 50 kohm
 set filter_bar_length 12.0
 set shift_bars 2            ;# RLS1 and RLS2, 14 um, 7 kohm
 set shift_bar_length 7.0
-set filter_cap_side 36.5    ;# CB and CK, 2 pF
+set filter_cap_side 36.5    ;# CB, 2 pF
 set decap_side 75.0         ;# CDB1 to CDB4, 8.4 pF, the largest MIM the deck allows (MIM.g)
+set decap_gap 0.8           ;# least space between the CDB frames
 set damp_width 20.0         ;# RDB1 to RDB4, 10 ohm
 set damp_length 0.5
 
@@ -225,17 +226,9 @@ proc resistor_chain {name x y bars length} {
 
 cell_begin bias
 
-# CK and CB on the left, bottom plates on the vss bus
-# CB goes in first. The generator drops each new instance at the origin
-# before device_place moves it, and Magic refuses to place a cell on an
-# exact copy of itself, which CK would be once it sits there.
-set cap_frame [expr {$filter_cap_side + 1.2}]
-set cap_gap 4.0             ;# vsink's plate tap between the two
-lassign [device_place cb cap_cmim [expr {$cap_frame + $cap_gap}] 0 \
-        w $filter_cap_side l $filter_cap_side wmax 75 lmax 75] \
+# CB on the left, its bottom plate on the vss bus
+lassign [device_place cb cap_cmim 0 0 w $filter_cap_side l $filter_cap_side wmax 75 lmax 75] \
     cb_x1 cb_y1 cb_x2 cb_y2
-lassign [device_place ck cap_cmim 0 0 w $filter_cap_side l $filter_cap_side wmax 75 lmax 75] \
-    ck_x1 ck_y1 ck_x2 ck_y2
 set top_y $cb_y2
 set x0 [expr {$cb_x2 + $plate_tap_size + 1.2}]
 
@@ -250,7 +243,9 @@ fet mp1 sg13_lv_pmos $x0 [expr {$vdd_bus_y + 0.24 - $pmos_width - 1.18}] \
     $pmos_width $pmos_length $mp1_fingers down
 fet mp0 sg13_lv_pmos [expr {[at mp1 x2] + 0.8}] [at mp1 y1] $pmos_width $pmos_length $mp0_fingers down
 fet mp2 sg13_lv_pmos [expr {[at mp0 x2] + 0.8}] [at mp1 y1] $pmos_width $pmos_length $mp2_fingers down
-set width [grid_snap [expr {[at mp2 x2] + 0.7 + $column_width}]]
+# The decoupling row of four CDB sets the width once the pmos row is shorter.
+set decap_frame [expr {$decap_side + 1.2}]
+set width [grid_snap [expr {max([at mp2 x2] + 0.7, 4 * $decap_frame + 3 * $decap_gap + 0.9) + $column_width}]]
 
 # Mirror stacks, each copy under its self-cascode, MN1 under MP0. MN3 sits
 # next to MN1 to keep vsink_raw short.
@@ -374,7 +369,7 @@ tap [at mn3c cx] $track_1 3 4
 track $track_1 [at mn3c cx] [lindex $rk_raw 0]
 
 # vbias: RB to CB's top plate on a tap right of CB, then down and out to the
-# left edge under both MIMs
+# left edge under CB
 pad_riser $rb_vbias [expr {$track_1 + 0.3}]
 tap [lindex $rb_vbias 0] $track_1 3 4
 set tap_x1 [expr {$cb_x2 + 0.6}]
@@ -388,16 +383,9 @@ track $track_1 $tap_x2 [lindex $rb_vbias 0]
 rect metal4 $tap_x1 [expr {$vbias_y - 0.3}] [expr {$tap_x1 + 0.6}] $tap_y1
 track $vbias_y 0.3 $tap_x1
 
-# vsink: RK on track 2 across the whole block to CK's top plate and the left edge
+# vsink: RK on track 2 across the whole block to the left edge
 pad_riser $rk_vsink [expr {$track_2 + 0.3}]
 tap [lindex $rk_vsink 0] $track_2 3 4
-set tap_x1 [expr {$ck_x2 + 0.6}]
-set tap_x2 [expr {$tap_x1 + $plate_tap_size}]
-set tap_y1 [expr {$track_2 - $plate_tap_size / 2}]
-set tap_y2 [expr {$track_2 + $plate_tap_size / 2}]
-strap 4 5 $tap_x1 $tap_y1 $tap_x2 $tap_y2
-top_strap $tap_x1 $tap_y1 $tap_x2 $tap_y2
-rect metal6 [expr {$ck_x2 - 1.8}] $tap_y1 $tap_x2 $tap_y2
 track $track_2 0.3 [lindex $rk_vsink 0]
 
 # decoupling row
@@ -407,7 +395,6 @@ track $track_2 0.3 [lindex $rk_vsink 0]
 # the rail. The generator draws each RDB terminal as a Metal2 strip from
 # l/2 + 0.055 to l/2 + 0.425 um off the bar's centre line, and puts the ring
 # w/2 + 0.56 um from the centre.
-set decap_frame [expr {$decap_side + 1.2}]
 set mim_y [expr {$top_y + 0.7}]
 set damp_y [expr {$mim_y + $decap_frame + 2.0}]
 set rail_y [expr {$damp_y + 1.0}]

@@ -7,14 +7,16 @@ source [file join [file dirname [info script]] common.tcl]
 # for byte. Their rppd EXTBlock hints (111/0) survive that way, and no child
 # .mag is read or rewritten.
 
-set children {gate_switch input_stage tank_bank output_buffer bias band_decode}
+set children {gate_switch input_stage tank_bank output_buffer bias band_decode decap}
 
 # spacing
 set switch_gap 3.0          ;# room for the vss riser
 set input_gap 10.0          ;# tank riser beside tank_bank, 6 um from input_stage's vdd
-set bank_gap 14.0           ;# tank drop 6 um clear of the MIM frames on both sides
+set drop_gap 6.0            ;# tank drop 6 um clear of tank_bank's MIM frames
 set column_gap 2.0
 set column_width 8.0        ;# vdd from the rail over the row down to the bias rail
+set edge_gap 14.0           ;# rf_out and vss_out reach the right edge past decap's corner
+set decap_gap 5.0           ;# decap's vss riser between bias and decap
 set rail_width 6.0
 set tank_width 3.0          ;# Ld current between tank_bank and Mcas
 set feed_width 2.0          ;# tank to output_buffer's gate alone, which carries no Ld current
@@ -161,13 +163,18 @@ foreach cell $children {
 # band_decode takes the lower left corner.
 set channel [expr {1.2 + ([llength $tracks] - 1) * $track_pitch + $track_width / 2 + 1.2}]
 set bias_top [frame_height bias]
-set row_y [on_grid [expr {$bias_top + $channel}]]
+set floor_top [expr {max($bias_top, [frame_height decap])}]
+set row_y [on_grid [expr {$floor_top + $channel}]]
 set input_x [on_grid [expr {[frame_width gate_switch] + $switch_gap}]]
 set bank_x [on_grid [expr {$input_x + [frame_width input_stage] + $input_gap}]]
-set buffer_x [on_grid [expr {$bank_x + [frame_width tank_bank] + $bank_gap}]]
-set column_x [on_grid [expr {$buffer_x + [frame_width output_buffer] + $column_gap}]]
-set right [expr {$column_x + $column_width}]
-set bias_x [on_grid [expr {$right - [frame_width bias]}]]
+set drop_x1 [expr {$bank_x + [frame_width tank_bank] + $drop_gap}]
+set drop_x2 [expr {$drop_x1 + $feed_width}]
+set column_x1 [on_grid [expr {$drop_x2 + $tm1_space}]]
+set column_x2 [expr {$column_x1 + $column_width}]
+set buffer_x [on_grid [expr {$column_x2 + $column_gap}]]
+set right [on_grid [expr {$buffer_x + [frame_width output_buffer] + $edge_gap}]]
+set decap_x [on_grid [expr {$right - [frame_width decap]}]]
+set bias_x [on_grid [expr {$decap_x - $decap_gap - [frame_width bias]}]]
 
 set ::origin(input_stage) [list $input_x $row_y]
 set input_lg_b [child_port input_stage lg_b left metal5]
@@ -180,13 +187,14 @@ place tank_bank $bank_x $row_y
 place output_buffer $buffer_x $row_y
 place bias $bias_x 0
 place band_decode 0 0
+place decap $decap_x 0
 
 set decode_top [frame_height band_decode]
 set decode_right [frame_width band_decode]
 set bank_top [expr {$row_y + [frame_height tank_bank]}]
 set row_top [expr {$row_y + max([frame_height input_stage], [frame_height output_buffer])}]
 for {set index 0} {$index < [llength $tracks]} {incr index} {
-    set track([lindex $tracks $index]) [expr {$bias_top + 1.2 + $index * $track_pitch}]
+    set track([lindex $tracks $index]) [expr {$floor_top + 1.2 + $index * $track_pitch}]
 }
 
 # The top edge of bias is one rail, vdd on Metal5 and TopMetal1 over vss on
@@ -233,7 +241,8 @@ foreach name {en_low_b en_low en_mid_b en_mid} {
     stack metal2 metal6 $x1 $pad_y1 $x2 $pad_y2
     span metal2 [expr {$x - 0.18}] $pad_y1 [expr {$x + 0.18}] [expr {$y + 0.2}]
     set ends [list $x]
-    set cells [expr {[string match en_low* $name] ? {gate_switch tank_bank} : {input_stage tank_bank}}]
+    set cells [dict get {en_low_b {gate_switch tank_bank} en_low {gate_switch tank_bank}
+        en_mid_b {gate_switch input_stage tank_bank} en_mid {input_stage tank_bank}} $name]
     foreach cell $cells {
         set rect [child_port $cell $name bottom]
         reach_up $y $rect
@@ -296,8 +305,6 @@ span metal6 $riser_x1 [lindex $bank_side 1] [lindex $bank_side 2] [lindex $bank_
 set top_y1 [expr {max($row_top, $bank_top + 2 * $tm1_space + $feed_width + $pad_size) + $tm1_space}]
 set over_y1 [expr {($bank_top + $top_y1 - $tm1_space - $pad_size - $feed_width) / 2}]
 set over_y2 [expr {$over_y1 + $feed_width}]
-set drop_x1 [expr {$bank_x + [frame_width tank_bank] + ($bank_gap - $feed_width) / 2}]
-set drop_x2 [expr {$drop_x1 + $feed_width}]
 lassign $bank_head head_x1 head_y1 head_x2
 
 # The run over tank_bank dips to Metal5 under tank_bank's vdd riser.
@@ -319,19 +326,30 @@ span metal6 $drop_x1 $y1 $drop_x2 $over_y2
 stack $layer metal6 $drop_x1 $y1 $drop_x2 $y2
 span $layer $drop_x1 $y1 $x2 $y2
 
-# vdd rail over the row
-# Every cell's top plate rises into it, and the right column takes it down
-# to the bias rail. tank crosses it on Metal5 to its port on the top edge.
+# vdd rail over input_stage and tank_bank
+# Their top plates rise into it, and the column beside the tank drop takes it
+# down past decap's top edge to the bias rail. tank crosses it on Metal5 to
+# its port on the top edge. output_buffer's top edge is vdd_out, which rises
+# to a port of its own and meets no other supply on chip.
 set input_vdd [child_port input_stage vdd top metal6]
-set buffer_vdd [child_port output_buffer vdd top metal6]
 set top_y2 [expr {$top_y1 + $rail_width}]
 set core_top [expr {$top_y2 + $tm1_space + $pad_size}]
-span metal6 [lindex $input_vdd 0] $top_y1 $right $top_y2
-foreach rect [list $input_vdd $bank_vdd $buffer_vdd] {
+span metal6 [lindex $input_vdd 0] $top_y1 $column_x2 $top_y2
+foreach rect [list $input_vdd $bank_vdd] {
     lassign $rect x1 y1 x2
     span metal6 $x1 $y1 $x2 $top_y1
 }
-span metal6 $column_x $rail_y1 $right $top_y2
+span metal6 $column_x1 $rail_y1 $column_x2 $top_y2
+set decap_vdd [child_port decap vdd top metal6]
+span metal6 $column_x1 [lindex $decap_vdd 1] [expr {[lindex $decap_vdd 0] + 4.0}] [lindex $decap_vdd 3]
+
+# vdd_out and vss_out
+set buffer_vdd_out [child_port output_buffer vdd_out top metal6]
+set vdd_out_x1 [on_grid [expr {$buffer_x + 20.0}]]
+set vdd_out_x2 [expr {$vdd_out_x1 + 40.0}]
+span metal6 $vdd_out_x1 [lindex $buffer_vdd_out 1] $vdd_out_x2 $core_top
+lassign [child_port output_buffer vss_out right metal6] x1 vss_out_y1 - vss_out_y2
+span metal6 $x1 $vss_out_y1 $right $vss_out_y2
 
 set below [expr {$top_y1 - $tm1_space}]
 span metal6 $head_x1 $head_y1 $head_x2 $below
@@ -351,6 +369,18 @@ if {$x1 < [lindex $buffer_vsink 2] + 0.4} {
     error "output_buffer's vss port runs into the vsink line"
 }
 span metal3 $x1 $rail_middle $x2 $y2
+
+# The bias rail's vss runs on past bias to decap's corner, where decap's
+# bottom edge rises to it on Metal4 beside output_buffer's vss.
+set bias_x2 [expr {$bias_x + [frame_width bias]}]
+span metal3 $bias_x2 $rail_y1 [expr {$decap_x - 0.5}] $rail_y2
+span metal4 $bias_x2 $rail_y1 [expr {$decap_x - 0.5}] $rail_y2
+stack metal3 metal4 [expr {$bias_x2 + 0.6}] $rail_y1 [expr {$decap_x - 0.5}] $rail_y2
+lassign [child_port decap vss bottom metal5] - decap_vss_y1 - decap_vss_y2
+set riser_x1 [expr {$decap_x - 2.5}]
+stack metal4 metal5 $riser_x1 $decap_vss_y1 [expr {$decap_x - 0.5}] $decap_vss_y2
+span metal5 $riser_x1 $decap_vss_y1 [expr {$decap_x + 2.0}] $decap_vss_y2
+span metal4 $riser_x1 $decap_vss_y1 [expr {$decap_x - 0.5}] $rail_y2
 
 # vss on the left
 # gate_switch's ring and input_stage's corner come down the first gap to
@@ -397,6 +427,8 @@ span metal3 $x1 $out_y1 $right $out_y2
 lassign [child_port gate_switch rf_in left metal6] x1 y1 x2 y2
 port_paint rf_in 1 metal6 $x1 $y1 $x2 $y2
 port_paint lg_b 2 metal5 0 [on_grid $lg_b_y1] 2.0 [on_grid $lg_b_y2]
+lassign [child_port gate_switch lg_m left metal5] x1 y1 x2 y2
+port_paint lg_m 11 metal5 $x1 $y1 $x2 $y2
 port_paint src 3 metal6 $src_x1 0 $src_x2 2.0
 port_paint tank 4 metal6 [on_grid $head_x1] [on_grid [expr {$core_top - $pad_size}]] \
     [on_grid $head_x2] [on_grid $core_top]
@@ -410,12 +442,14 @@ set x1 [on_grid [expr {$head_x2 + $tm1_space}]]
 port_paint vdd 9 metal6 $x1 [on_grid $top_y2] [on_grid [expr {$x1 + 6.0}]] [on_grid $core_top]
 lassign $decode_vss x1 y1 x2 y2
 port_paint vss 10 metal5 [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
+port_paint vdd_out 12 metal6 $vdd_out_x1 [on_grid [expr {$core_top - $pad_size}]] $vdd_out_x2 [on_grid $core_top]
+port_paint vss_out 13 metal6 [on_grid [expr {$right - 2.0}]] [on_grid $vss_out_y1] [on_grid $right] [on_grid $vss_out_y2]
 
 # Every port must touch the core's outline.
 select top cell
 lassign [box values] core_x1 core_y1 core_x2 core_y2
 select clear
-foreach name {rf_in lg_b src tank rf_out band0 band1 ibias vdd vss} {
+foreach name {rf_in lg_m lg_b src tank rf_out band0 band1 ibias vdd vss vdd_out vss_out} {
     box values -9 -9 -9 -9
     findlabel $name
     lassign [box values] x1 y1 x2 y2

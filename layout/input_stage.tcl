@@ -1,4 +1,4 @@
-# Chotune input_stage: M1 and M2 interleaved, the switched aux path, Mcas, Cdc and CDI
+# Chotune input_stage: M1 and M2 interleaved, the switched aux path, Mcas, Cdc, and CDI with RDI
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -11,8 +11,10 @@ set dummy_fingers 2         ;# shorted to vss, LVS drops them
 set ms1_fingers 60          ;# 6.2 ohm on at ss_hot
 set mcas_fingers 80         ;# as the bias replica assumes
 set cdc_side 57.7           ;# 5 pF DC block
-set caux_side 12.0          ;# 0.22 pF, 3.5 GHz match centred on the extracted LNA
+set caux_side 11.0          ;# 0.18 pF, 3.5 GHz match, not yet retuned on the extracted LNA
 set cdi_side 75.0           ;# 8.4 pF, the largest single MIM the deck allows
+set rdi_width 67.0          ;# 3.0 ohm with the kit's end resistance, damps CDI against the vdd bond wire
+set rdi_length 0.5          ;# the kit's shortest rppd
 set bar_length 15.0         ;# 45 um in three bars keeps the bank, and Cdc above it, low
 set rl1_bars 3              ;# 23 kohm each for RL1, Rh1 and Rs1
 set rh1_bars 3
@@ -210,9 +212,9 @@ foreach segment $segments {
     }
 }
 
-# The right edge leaves room for the vdd and vss stacks. A small Caux
+# The right edge leaves room for the vdd stack. A small Caux
 # moves the row left, and then the edge is set by CDI, which must keep
-# 2 um clear of Cdc because their bottom plates are vss and lg_b.
+# 2 um clear of Cdc because their bottom plates are cdi and lg_b.
 set cdi_frame [expr {$cdi_side + 1.2}]
 set cell_x2 [expr {max($mcas_x2 + 3.6, $cdc_x2 + 2.0 + $cdi_frame)}]
 
@@ -299,7 +301,6 @@ rect metal2 [expr {$ms1_x1 - 0.08}] [expr {$bottom_pad_y - 0.25}] [expr {$ms1_x1
 
 # Mcas's gate to vdd on the right, up to CDI's top plate
 set vdd_x [expr {$mcas_x2 + 1.3}]
-set vss_x [expr {$vdd_x + 1.6}]
 set last_stripe [expr {$mcas_x2 - 0.51}]
 foreach side {1 -1} {
     set inner [expr {$row_y + $side * ($half_width + 0.12)}]
@@ -312,20 +313,36 @@ set vdd_y2 [expr {$row_y + $half_width + 0.32}]
 rect via2 [expr {$vdd_x - 0.1}] $vdd_y1 [expr {$vdd_x + 0.1}] $vdd_y2
 strap 3 5 [expr {$vdd_x - 0.5}] $vdd_y1 [expr {$vdd_x + 0.5}] $vdd_y2
 
-# CDI over the right part of the row, bottom plate on vss
+# CDI over the right part of the row, bottom plate on cdi
 lassign [device_place cdi cap_cmim [expr {$cell_x2 - $cdi_frame}] [expr {$cas_strap_y2 + 0.7}] \
         w $cdi_side l $cdi_side wmax 80 lmax 80] \
     cdi_x1 cdi_y1 cdi_x2 cdi_y2
 top_via [expr {$vdd_x - 0.5}] $vdd_y1 [expr {$vdd_x + 0.5}] $vdd_y2
 rect metal6 [expr {$vdd_x - 0.82}] $vdd_y1 [expr {$vdd_x + 0.82}] [expr {$cdi_y1 + 3}]
 
-# vss from CDI's bottom plate down to Mcas's ring
-rect metal1 $mcas_x2 [expr {$row_y - 0.2}] [expr {$vss_x + 0.4}] [expr {$row_y + 0.2}]
-rect via1 [expr {$vss_x - 0.3}] [expr {$row_y - 0.15}] [expr {$vss_x + 0.3}] [expr {$row_y + 0.15}]
-rect metal2 [expr {$vss_x - 0.4}] [expr {$row_y - 0.2}] [expr {$vss_x + 0.4}] [expr {$row_y + 0.2}]
-rect via2 [expr {$vss_x - 0.3}] [expr {$row_y - 0.15}] [expr {$vss_x + 0.3}] [expr {$row_y + 0.15}]
-strap 3 5 [expr {$vss_x - 0.4}] [expr {$row_y - 0.2}] [expr {$vss_x + 0.4}] [expr {$row_y + 0.6}]
-rect metal5 [expr {$vss_x - 0.4}] [expr {$row_y - 0.2}] [expr {$vss_x + 0.4}] [expr {$cdi_y1 + 1}]
+# RDI under the middle of CDI. The cdi head rises into CDI's bottom plate
+# along its whole length, because Metal1 along a 67 um head adds several
+# ohm. That Metal5 is part of a wide plate, so it keeps 0.6 um from the
+# cas strap (M5.f). The vss head is filled down to RDI's ring, and bridges
+# under 1 um wide join that ring to the row's, because a wider Metal1 on
+# the ring needs 0.22 um from the gate bars (M1.e).
+set rdi_y [expr {$cas_strap_y2 - 0.9}]
+lassign [device_place rdi rppd [expr {$cdi_x1 + ($cdi_frame - $rdi_width) / 2}] $rdi_y \
+        w $rdi_width l $rdi_length bar 0 guard 1] \
+    rdi_x1 rdi_y1 rdi_x2 rdi_y2
+rppd_extblock rdi
+set head_x1 [expr {$rdi_x1 + 0.63}]
+set head_x2 [expr {$rdi_x2 - 0.63}]
+set vss_head_y [lindex [label_at rdi R2] 1]
+set cdi_head_y [lindex [label_at rdi R1] 1]
+rect metal1 [expr {$rdi_x1 + 0.58}] $rdi_y1 [expr {$rdi_x2 - 0.58}] [expr {$vss_head_y + 0.18}]
+set bridge_x2 [expr {min($rdi_x2, $mcas_x2) - 0.5}]
+for {set x [expr {$rdi_x1 + 0.5}]} {$x + 0.8 <= $bridge_x2} {set x [expr {$x + 4.0}]} {
+    rect metal1 $x $cas_strap_y1 [expr {$x + 0.8}] $rdi_y1
+}
+rect via2 [expr {$head_x1 + 0.1}] [expr {$cdi_head_y - 0.1}] [expr {$head_x2 - 0.1}] [expr {$cdi_head_y + 0.1}]
+strap 3 5 $head_x1 [expr {$cdi_head_y - 0.25}] $head_x2 [expr {$cdi_head_y + 0.25}]
+rect metal5 $head_x1 [expr {$cdi_head_y - 0.25}] $head_x2 [expr {$cdi_y1 + 1}]
 
 # vss ties between the rings: bank to the row, MS1 to the row
 rect metal1 $bank_x2 [expr {$row_y - 0.9}] $row_x1 [expr {$row_y - 0.5}]

@@ -1,18 +1,20 @@
-# Chotune tank_bank: switched capacitor bank and de-Q branch on the drain tank, with CDT
+# Chotune tank_bank: switched capacitor bank and de-Q branch on the drain tank, with CDT and RDT
 
 source [file join [file dirname [info script]] common.tcl]
 
 # sizes
-set c2_side 23.7            ;# 0.84 pF, 1.5 nH tank at 3.5 GHz on the extracted LNA
+set c2_side 23.2            ;# 0.81 pF, 1.5 nH tank at 3.5 GHz on the extracted LNA
 set c3_side 32.0            ;# 1.54 pF, with C2 the tank at 2.44 GHz
-set cq_side 11.0            ;# 0.18 pF, with RQ keeps mu above 1 at ff_cold in 5.2 GHz mode
+set cq_side 10.5            ;# 0.17 pF, with RQ keeps mu above 1 at ff_cold in 5.2 GHz mode
 set cdt_side 75.0           ;# 8.4 pF, the largest single MIM the deck allows
+set rdt_width 67.0          ;# 3.0 ohm with its heads at tt, damps CDT against the bond wires
+set rdt_length 0.5
 set ms3_fingers 80          ;# 160 um, Ron 6 ohm at ss_hot
 set ms4_fingers 120         ;# 240 um, Ron 4.2 ohm at ss_hot, so the bank Q stays above 9 with the 1.54 pF C3
 set ms5_fingers 50          ;# 100 um, Ron 10 ohm, small next to RQ
 set finger_width 2.0
 set gate_length 0.13
-set rq_width 4.0            ;# with CQ puts 374 ohm across the 5.2 GHz tank
+set rq_width 4.0            ;# with CQ puts 387 ohm across the 5.2 GHz tank
 set rq_length 3.8
 set rg_length 40.0          ;# 20 kohm, so an off gate floats at RF
 set rh_length 60.0          ;# 31 kohm each, RH and RL hold an off drain at vdd/2
@@ -23,6 +25,8 @@ set source_height 2.0       ;# vss straps at the sources, Metal3 to Metal5
 set tank_width 4.0          ;# TopMetal1 tank bus
 set bridge_height 12.0      ;# tank bridge between the top plates of C3 and C2
 set strap_y 1.5             ;# bottom vss strap, under the resistor banks
+set spine_width 2.0         ;# vss spine beside CDT, 0.6 um clear of its bottom plate (Mn.f)
+set rdt_y 1.8               ;# RDT's centre line, its lower head in the vss bus along the bottom edge
 
 # The routing takes each gate resistor's two ends from the bottom row of its
 # bank, and each hold divider's middle from the top row.
@@ -263,16 +267,17 @@ proc jog3 {line_x from_y pad} {
 
 cell_begin tank_bank
 
-# Rows. The cell is as tall as CDT, and the two branch columns hang from the
-# top edge with the resistor banks and the de-Q branch below them. S1 is the
-# source strap along the top edge and S2 the one under the branches.
+# Rows. The cell is as tall as CDT over RDT, and the two branch columns hang
+# from the top edge with the resistor banks and the de-Q branch below them. S1
+# is the source strap along the top edge and S2 the one under the branches.
 set cdt_frame [expr {$cdt_side + 1.2}]
-set height [expr {$cdt_frame + 1.0}]
+set cdt_y [expr {$rdt_y + $rdt_length / 2 + 1.25}]
+set height [expr {$cdt_y + $cdt_frame}]
 set level [expr {max($c2_side, $c3_side) + 1.2}]
 set x_c3 1.0
 set x_c2 [expr {$x_c3 + $c3_side + 1.2 + $column_gap}]
 set gap_x [expr {$x_c3 + $c3_side + 1.2 + $column_gap / 2}]
-set x_cdt [expr {$x_c2 + $c2_side + 1.2 + 2.2}]  ;# room for a vss spine
+set x_cdt [expr {$x_c2 + $c2_side + 1.2 + 0.6 + $spine_width + 0.6}]
 set s2_top [expr {$height - $source_height - $stack_core - $level}]
 
 # C3 and MS4 on the left, C2 and MS3 on the right, mirrored about the tank bus
@@ -322,7 +327,7 @@ if {$rq_x1 - [dict get $low x2] < 0.6 || [dict get $mid x1] - $rq_x2 < 0.6} {
 # they drop Metal5 to keep that coupling to vss down.
 set gap_x1 [expr {$x_c3 + $c3_side + 1.2}]
 set gap_x2 $x_c2
-set strap_x2 [expr {$x_cdt + 0.5}]
+set strap_x2 [expr {$x_cdt - 0.6}]
 foreach {lo hi} [list [expr {$height - $source_height}] $height [expr {$s2_top - $source_height}] $s2_top] {
     strap 3 4 $x_c3 $lo $strap_x2 $hi
     strap 4 5 $x_c3 $lo $gap_x1 $hi
@@ -371,8 +376,34 @@ rect metal6 [expr {$c3_x2 - 1.8}] [expr {$cap_y - $bridge_height / 2}] [expr {$c
 rect metal6 [expr {$gap_x - $tank_width / 2}] [expr {$rq_y + $head_in}] [expr {$gap_x + $tank_width / 2}] $height
 
 # CDT at the top edge next to the tank bus, where Ld returns to vdd
-lassign [device_place cdt cap_cmim $x_cdt 1.0 w $cdt_side l $cdt_side wmax 75 lmax 75] \
+lassign [device_place cdt cap_cmim $x_cdt $cdt_y w $cdt_side l $cdt_side wmax 75 lmax 75] \
     cdt_x1 cdt_y1 cdt_x2 cdt_y2
+
+# RDT under CDT. Its ring and lower head sit in a vss bus along the bottom
+# edge, which joins the spine, and the upper head rises to CDT's bottom plate
+# across the width of the bar. The generator draws each head as a Metal2
+# strip from l/2 + 0.055 to l/2 + 0.425 um off the bar's centre line.
+lassign [device_place rdt rppd [grid_snap [expr {$cdt_x1 + ($cdt_frame - $rdt_width - 1.12) / 2}]] \
+        [expr {$rdt_y - $rdt_length / 2 - 0.99}] w $rdt_width l $rdt_length bar 0 guard 1] \
+    rdt_x1 rdt_y1 rdt_x2 rdt_y2
+rppd_extblock rdt
+set rdt_near [expr {$rdt_length / 2 + 0.055}]
+set rdt_far [expr {$rdt_length / 2 + 0.425}]
+set rdt_centre [expr {($rdt_x1 + $rdt_x2) / 2}]
+set rdt_head_x1 [expr {$rdt_centre - $rdt_width / 2 + 0.07}]
+set rdt_head_x2 [expr {$rdt_centre + $rdt_width / 2 - 0.07}]
+set bus_top [expr {$rdt_y - $rdt_near}]
+strap 3 5 [expr {$c2_x2 + 0.6}] 0 [expr {$rdt_x2 + 0.3}] $bus_top
+rect via2 $rdt_head_x1 [expr {$rdt_y - $rdt_far + 0.03}] $rdt_head_x2 [expr {$bus_top - 0.03}]
+rect via2 $rdt_head_x1 [expr {$rdt_y + $rdt_near + 0.03}] $rdt_head_x2 [expr {$rdt_y + $rdt_far - 0.03}]
+strap 3 5 $rdt_head_x1 [expr {$rdt_y + $rdt_near}] $rdt_head_x2 [expr {$cdt_y1 + 1.0}]
+
+# RDT's ring tied down into the bus
+rect metal1 $rdt_x1 [expr {$rdt_y1 - 0.215}] $rdt_x2 [expr {$rdt_y1 + 0.08}]
+rect metal2 [expr {$rdt_x1 + 0.1}] [expr {$rdt_y1 - 0.215}] [expr {$rdt_x2 - 0.1}] [expr {$rdt_y1 - 0.01}]
+foreach via {via1 via2} {
+    rect $via [expr {$rdt_x1 + 0.2}] [expr {$rdt_y1 - 0.21}] [expr {$rdt_x2 - 0.2}] [expr {$rdt_y1 - 0.01}]
+}
 
 # resistor banks, each chain's first bar on the outer side
 set bank_y [grid_snap [expr {[dict get $dq y_b] + $finger_width / 2 + 0.22 - 0.71}]]
@@ -392,17 +423,17 @@ if {$dq_g_x - 0.18 - [lindex [dict get $dq line] 1] < 0.25} {
     error "bank_mid runs into the de-Q drain line"
 }
 
-# Spines join the straps to the bottom strap and to CDT's bottom plate along
-# its whole left edge, so that CDT's plate carries the return current to the
-# vss port. The middle spine leaves out Metal3 near S2, or S2 would count as
-# wide Metal3 and need 0.6 um to the drain half of MS4 (M3.f).
+# Spines join the straps to the bottom strap, and the one beside CDT carries
+# the return current down to the vss port. The middle spine leaves out Metal3
+# near S2, or S2 would count as wide Metal3 and need 0.6 um to the drain half
+# of MS4 (M3.f).
 lassign [dict get $bank_low frame] - - low_x2
 set spine_x1 [expr {$low_x2 + 1.0}]
 set spine_x2 [expr {[dict get $dq x1] - 1.08}]
 set spine_y [expr {$s2_top - $source_height - 5.5}]
 strap 3 5 $spine_x1 $strap_y $spine_x2 $spine_y
 strap 4 5 $spine_x1 $spine_y $spine_x2 $s2_top
-strap 3 5 [expr {$c2_x2 + 0.6}] $strap_y [expr {$x_cdt + 0.5}] $height
+strap 3 5 [expr {$c2_x2 + 0.6}] 0 $strap_x2 $height
 
 # gate risers down to the bottom pad row, then across to their bar
 foreach column [list $low $mid $dq] bank [list $bank_low $bank_mid $bank_mid] chain {rg4 rg3 rg5} which {first first last} {
@@ -461,7 +492,7 @@ foreach {name index chain which bank} [list \
     port_paint $name $index metal2 [expr {$x - 0.18}] 0 [expr {$x + 0.18}] [expr {$pad_y + 0.25}]
 }
 port_paint vdd 6 metal6 [expr {$cdt_x1 + 1.0}] [expr {$height - 2.5}] [expr {$cdt_x1 + 8.0}] $height
-port_paint vss 7 metal5 [expr {$c2_x2 + 0.6}] 0 [expr {$cdt_x1 + 12.0}] [expr {$cdt_y1 + 0.5}]
+port_paint vss 7 metal5 [expr {$c2_x2 + 0.6}] 0 [expr {$cdt_x1 + 12.0}] $bus_top
 
 cell_end tank_bank
 quit -noprompt

@@ -359,21 +359,11 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} 1350 1430 0 0 {name=CK
-model=cap_cmim
-w=36.5e-6
-l=36.5e-6
-m=1
-spiceprefix=X
-}
 N 1350 1225 1350 1280 {lab=vsink_raw}
 N 1350 1340 1350 1370 {lab=vsink}
-N 1350 1370 1350 1400 {lab=vsink}
 N 1350 1370 1450 1370 {lab=vsink}
-N 1350 1460 1350 1490 {lab=vss}
-C {devices/lab_pin.sym} 1350 1490 0 0 {name=l37 lab=vss}
-T {50 kohm vsink filter} 1500 1290 0 0 0.2 0.2 {}
-T {2 pF, 1.6 MHz corner with RK} 1480 1420 0 0 0.2 0.2 {}
+T {50 kohm vsink filter, 1.6 MHz corner with
+CK in the output buffer} 1500 1290 0 0 0.2 0.2 {}
 T {damped decoupling} 60 1630 0 0 0.35 0.35 {}
 C {sg13g2_pr/cap_cmim.sym} 850 1780 0 0 {name=CDB1
 model=cap_cmim

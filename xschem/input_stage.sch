@@ -88,12 +88,12 @@ T {Aux switch, 6.2 ohm at ss_hot.
 A wider one adds off capacitance at g1} 640 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 760 80 0 0 {name=Caux
 model=cap_cmim
-w=12.0e-6
-l=12.0e-6
+w=11.0e-6
+l=11.0e-6
 m=1
 spiceprefix=X}
-T {0.22 pF centres the 3.5 GHz match
-on the extracted LNA} 640 150 0 0 0.2 0.2 {}
+T {0.18 pF for the 3.5 GHz match,
+not yet retuned on the extracted LNA} 640 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 270 0 0 {name=Rs1
 w=0.5e-6
 l=45e-6
@@ -174,6 +174,19 @@ spiceprefix=X
 }
 N 1560 -270 1650 -270 {lab=vdd}
 N 1650 -270 1650 -230 {lab=vdd}
-N 1650 -170 1650 -130 {lab=vss}
-N 1650 -130 1560 -130 {lab=vss}
-T {8.4 pF supply decoupling at the cascode gate} 1665 -150 0 0 0.2 0.2 {}
+N 1650 -170 1650 -130 {lab=cdi}
+C {devices/lab_wire.sym} 1650 -140 0 0 {name=l12 lab=cdi}
+T {8.4 pF supply decoupling at the cascode gate} 1665 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1650 -100 0 0 {name=RDI
+w=67e-6
+l=0.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1650 -70 1650 -40 {lab=vss}
+N 1650 -40 1560 -40 {lab=vss}
+N 1560 -130 1560 -40 {lab=vss}
+T {3 ohm in series damps CDI against the vdd bond wire} 1665 -90 0 0 0.2 0.2 {}

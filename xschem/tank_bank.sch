@@ -15,8 +15,8 @@ T {C2 branch} -60 -250 0 0 0.35 0.35 {}
 T {on in the 3.5 and 2.4 GHz modes} -60 -215 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -130 0 0 {name=C2
 model=cap_cmim
-w=23.7e-6
-l=23.7e-6
+w=23.2e-6
+l=23.2e-6
 m=1
 spiceprefix=X
 }
@@ -75,7 +75,7 @@ N 700 -100 700 -65 {lab=mid}
 N 700 -65 700 -30 {lab=mid}
 N 700 30 700 60 {lab=vss}
 C {devices/lab_pin.sym} 700 60 0 0 {name=l7 lab=vss}
-T {0.84 pF, puts the 1.5 nH tank at 3.5 GHz
+T {0.81 pF, puts the 1.5 nH tank at 3.5 GHz
 on the extracted LNA} 330 -150 0 0 0.2 0.2 {}
 T {Ron 6 ohm at ss_hot, with MS4
 holds bank Q above 9} 330 -10 0 0 0.2 0.2 {}
@@ -156,8 +156,8 @@ T {de-Q branch} -60 650 0 0 0.35 0.35 {}
 T {on in the 5.2 GHz mode only} -60 685 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 900 0 0 {name=CQ
 model=cap_cmim
-w=11.0e-6
-l=11.0e-6
+w=10.5e-6
+l=10.5e-6
 m=1
 spiceprefix=X
 }
@@ -174,8 +174,8 @@ N 200 740 200 710 {lab=tank}
 C {devices/lab_pin.sym} 200 710 0 0 {name=l15 lab=tank}
 N 200 800 200 870 {lab=dq_r}
 C {devices/lab_pin.sym} 200 835 0 0 {name=l16 lab=dq_r}
-T {264 ohm, with CQ it looks like 374 ohm
-and 50 fF across the tank at 5.25 GHz} 340 740 0 0 0.2 0.2 {}
+T {264 ohm, with CQ it looks like 387 ohm
+and 55 fF across the tank at 5.25 GHz} 340 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 1030 0 0 {name=MS5
 l=0.13u
 w=100u
@@ -229,12 +229,12 @@ N 700 930 700 965 {lab=dq}
 N 700 965 700 1000 {lab=dq}
 N 700 1060 700 1090 {lab=vss}
 C {devices/lab_pin.sym} 700 1090 0 0 {name=l22 lab=vss}
-T {0.18 pF, with RQ de-Qs the 5.2 GHz tank,
+T {0.17 pF, with RQ de-Qs the 5.2 GHz tank,
 so mu stays above 1 at ff_cold} 330 880 0 0 0.2 0.2 {}
 T {Ron 10 ohm at ss_hot, small next to RQ} 330 1020 0 0 0.2 0.2 {}
 T {20 kohm, off gate floats at RF} -80 960 0 1 0.2 0.2 {}
 T {hold divider, as RH3 and RL3} 830 975 0 0 0.2 0.2 {}
-T {decoupling} 1500 -250 0 0 0.35 0.35 {}
+T {damped decoupling} 1500 -250 0 0 0.35 0.35 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 -100 0 0 {name=CDT
 model=cap_cmim
 w=75e-6
@@ -244,6 +244,19 @@ spiceprefix=X
 }
 N 1560 -130 1560 -170 {lab=vdd}
 C {devices/lab_pin.sym} 1560 -170 0 0 {name=l23 lab=vdd}
-N 1560 -70 1560 -30 {lab=vss}
-C {devices/lab_pin.sym} 1560 -30 0 0 {name=l24 lab=vss}
-T {supply decoupling at the return of Ld, 8.4 pF} 1500 10 0 0 0.2 0.2 {}
+N 1560 -70 1560 -30 {lab=cdt}
+C {devices/lab_wire.sym} 1560 -50 0 0 {name=l24 lab=cdt}
+C {sg13g2_pr/rppd.sym} 1560 0 0 0 {name=RDT
+w=67e-6
+l=0.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1560 30 1560 60 {lab=vss}
+C {devices/lab_pin.sym} 1560 60 0 0 {name=l25 lab=vss}
+T {supply decoupling at the return of Ld, 8.4 pF} 1690 -110 0 0 0.2 0.2 {}
+T {3 ohm, damps the supply resonance
+with the bond wires} 1690 -10 0 0 0.2 0.2 {}

@@ -1,0 +1,21 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -40 80 -40 {}
+L 4 80 -40 80 40 {}
+L 4 80 40 -80 40 {}
+L 4 -80 40 -80 -40 {}
+L 4 -100 -20 -80 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=vdd dir=inout}
+T {vdd} -75 -24 0 0 0.2 0.2 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
+T {vss} -75 16 0 0 0.2 0.2 {}
+T {@symname} 0 -55 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 45 0 0 0.25 0.25 {hcenter=true}
