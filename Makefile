@@ -100,17 +100,18 @@ results:
 crossings: netlists layout
 	signoff run benches/crossings.toml
 
-# The four S-parameter benches over a dense grid of bond wires at three corners,
-# outside CI, then the least mu, the least in-band mu and the worst S11 of each
-# pin code. The reference is held at 100 uA, or the rows at 90 uA would double
-# the grid. WIRE_BENCHES and WIRE_CORNERS narrow it for a check.
+# The four S-parameter benches over a dense grid of bond wires (4 vdd by 3 vss
+# by 3 vss_out) at three corners, outside CI, then the least mu, the least
+# in-band mu and the worst S11 of each pin code. The reference is held at
+# 100 uA, or the rows at 90 uA would double the grid. WIRE_BENCHES and
+# WIRE_CORNERS narrow it for a check.
 WIRE_BENCHES := sp_2g4 sp_3g5 sp_5g2 sp_5g2_alt
 WIRE_CORNERS := tt,ss_hot,ff_cold
 WIRE_JOBS := 3
 
 wires: netlists layout
 	signoff sim signoff/chotune.toml $(WIRE_BENCHES) --corner $(WIRE_CORNERS) --samples 0 \
-	    --at lsupply=0.25n,0.5n,1n,2n --at lvss=0.2n,0.25n,0.3n,0.4n --at iref=100u --out build/wires -j $(WIRE_JOBS) \
+	    --at lsupply=0.25n,0.5n,1n,2n --at lvss=0.2n,0.3n,0.4n --at lvss_out=0.2n,0.3n,0.4n --at iref=100u --out build/wires -j $(WIRE_JOBS) \
 	    > build/wires.txt; status=$$?; cat build/wires.txt; exit $$status
 	tclsh meas/wires_summary.tcl build/wires $(WIRE_BENCHES) | tee build/wires_summary.md
 

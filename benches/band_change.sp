@@ -7,7 +7,7 @@
 vin source 0 dc 0 sin(0 20m 5.25e9)
 rsource source rf_in 50
 rload rf_out 0 50
-xdut rf_in rf_out band0 band1 ibias vdd vss chotune
+xdut rf_in rf_out band0 band1 ibias vdd vss vdd_out vss_out chotune
 
 * The run is 3.2 us long, so it takes 10 steps a cycle (19 ps).
 * At that step the trapezoidal rule read the 5.25 GHz tone 1.4 dB low and gear

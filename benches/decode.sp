@@ -5,7 +5,7 @@
 
 rsource rf_in 0 50
 rload rf_out 0 50
-xdut rf_in rf_out band0_ramp band1 ibias vdd vss chotune
+xdut rf_in rf_out band0_ramp band1 ibias vdd vss vdd_out vss_out chotune
 * band0 as a fraction of vdd
 vfraction fraction 0 dc 0
 bramp band0_drive_ramp 0 v = v(fraction) * {vdd}

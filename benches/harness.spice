@@ -1,5 +1,5 @@
 * Chotune bench harness, from the board supply to the chip's pins
-.param lsupply=1n lvss=0.2n
+.param lsupply=1n lvss=0.2n lvss_out=0.2n
 
 * board supply, decoupled off chip
 vsupply supply 0 {vdd}
@@ -14,6 +14,13 @@ lbond_vdd board_vdd bond_vdd {lsupply}
 rbond_vdd bond_vdd vdd 0.1
 lbond_vss vss bond_vss {lvss}
 rbond_vss bond_vss 0 0.05
+
+* The output stage's own supply and ground pins. vdd_out is bonded like vdd,
+* so both vdd wires take lsupply; vss_out has downbonds of its own.
+lbond_vdd_out board_vdd bond_vdd_out {lsupply}
+rbond_vdd_out bond_vdd_out vdd_out 0.1
+lbond_vss_out vss_out bond_vss_out {lvss_out}
+rbond_vss_out bond_vss_out 0 0.05
 
 * bench reference with its 1 Mohm output resistance, 100 uA unless a row sets iref
 .param iref=100u

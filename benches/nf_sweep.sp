@@ -9,7 +9,7 @@ vin source 0 dc 0 ac 1
 rsource source rf_in 50 noisy=0
 * The load's own noise is counted, as in the noise benches.
 rload rf_out 0 50
-xdut rf_in rf_out band0 band1 ibias vdd vss chotune
+xdut rf_in rf_out band0 band1 ibias vdd vss vdd_out vss_out chotune
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ rsource source rf_in 50 noisy=0
 * The load's own noise is counted, which reads NF 0.06 to 0.14 dB above the
 * standard definition.
 rload rf_out 0 50
-xdut rf_in rf_out band0 band1 ibias vdd vss chotune
+xdut rf_in rf_out band0 band1 ibias vdd vss vdd_out vss_out chotune
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@
 
 rsource rf_in 0 50
 rload rf_out 0 50
-xdut rf_in rf_out band0 band1 ibias vdd vss chotune
+xdut rf_in rf_out band0 band1 ibias vdd vss vdd_out vss_out chotune
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@
 
 vin rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vout rf_out 0 dc 0 ac 0 portnum 2 z0 50
-xdut rf_in rf_out band0 band1 ibias vdd vss chotune
+xdut rf_in rf_out band0 band1 ibias vdd vss vdd_out vss_out chotune
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ vtone_low source tone_mid dc 0 sin(0 {emf} 2.43e9)
 vtone_high tone_mid 0 dc 0 sin(0 {emf} 2.45e9)
 rsource source rf_in 50
 rload rf_out 0 50
-xdut rf_in rf_out band0 band1 ibias vdd vss chotune
+xdut rf_in rf_out band0 band1 ibias vdd vss vdd_out vss_out chotune
 
 .control
 set num_threads=1
