@@ -11,7 +11,7 @@ set dummy_fingers 2         ;# shorted to vss, LVS drops them
 set ms1_fingers 60          ;# 6.2 ohm on at ss_hot
 set mcas_fingers 80         ;# as the bias replica assumes
 set cdc_side 57.7           ;# 5 pF DC block
-set caux_side 11.0          ;# 0.18 pF, 3.5 GHz match, not yet retuned on the extracted LNA
+set caux_side 7.0           ;# 0.08 pF, 3.5 GHz match null near 3.6 GHz on the extracted LNA; 6 to 9 um keep the channel S11 at or below -10 dB
 set cdi_side 75.0           ;# 8.4 pF, the largest single MIM the deck allows
 set rdi_width 67.0          ;# 3.0 ohm with the kit's end resistance, damps CDI against the vdd bond wire
 set rdi_length 0.5          ;# the kit's shortest rppd

@@ -3,19 +3,19 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # sizes
-set c2_side 23.2            ;# 0.81 pF, 1.5 nH tank at 3.5 GHz on the extracted LNA
-set c3_side 32.0            ;# 1.54 pF, with C2 the tank at 2.44 GHz
-set cq_side 10.5            ;# 0.17 pF, with RQ keeps mu above 1 at ff_cold in 5.2 GHz mode
+set c2_side 24.0            ;# 0.86 pF, 1.4 nH tank at 3.5 GHz on the extracted LNA
+set c3_side 33.0            ;# 1.63 pF, with C2 the tank at 2.44 GHz
+set cq_side 14.0            ;# 0.30 pF, large beside RQ so that it adds only 12 fF to the 5.2 GHz tank; 15 um and up moves the resistor banks onto the bottom vss strap
 set cdt_side 75.0           ;# 8.4 pF, the largest single MIM the deck allows
 set rdt_width 67.0          ;# 3.0 ohm with its heads at tt, damps CDT against the bond wires
 set rdt_length 0.5
-set ms3_fingers 80          ;# 160 um, Ron 6 ohm at ss_hot
-set ms4_fingers 120         ;# 240 um, Ron 4.2 ohm at ss_hot, so the bank Q stays above 9 with the 1.54 pF C3
+set ms3_fingers 84          ;# 168 um, Ron 5.7 ohm at ss_hot
+set ms4_fingers 124         ;# 248 um, Ron 4.1 ohm at ss_hot, so the bank Q stays above 9 with the 1.63 pF C3
 set ms5_fingers 50          ;# 100 um, Ron 10 ohm, small next to RQ
 set finger_width 2.0
 set gate_length 0.13
-set rq_width 4.0            ;# with CQ puts 387 ohm across the 5.2 GHz tank
-set rq_length 3.8
+set rq_width 4.0            ;# with CQ puts 525 ohm and 12 fF across the 5.2 GHz tank
+set rq_length 7.5
 set rg_length 40.0          ;# 20 kohm, so an off gate floats at RF
 set rh_length 60.0          ;# 31 kohm each, RH and RL hold an off drain at vdd/2
 set rl_length 60.0

@@ -7,9 +7,16 @@ xcore rf_in lg_m lg_b src tank rf_out band0 band1 ibias vdd vss vdd_out vss_out 
 
 * Lg is tapped at lg_m, and MS6 in the core shorts its second section in the
 * 5.2 GHz codes. The two sections are modelled without mutual coupling.
-xlga rf_in lg_m coil l=1.9n
-xlgb lg_m lg_b coil l=1.7n
+* Sizes from the extracted core at tt: 1.4 nH alone puts the 5.2 GHz mode's
+* S11 at -14 dB or better at 5.25 GHz (1.9 nH left +29 ohm of reactance), and
+* the 3.6 nH total keeps the 2.4 and 3.5 GHz matches where they were.
+xlga rf_in lg_m coil l=1.4n
+xlgb lg_m lg_b coil l=2.2n
+* source degeneration, sets the real part of the input near 50 ohm
 xls src vss coil l=0.45n
+* drain tank: 1.4 nH puts the 5.2 GHz mode's peak near 5.05 GHz on the bank's
+* own capacitance; 1.3 nH would centre it but costs 0.5 dB at 2.44 GHz, the
+* band with the least gain
 xld vdd tank coil l=1.4n
 
 * the bondpad model carries no capacitance

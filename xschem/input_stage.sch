@@ -88,12 +88,13 @@ T {Aux switch, 6.2 ohm at ss_hot.
 A wider one adds off capacitance at g1} 640 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 760 80 0 0 {name=Caux
 model=cap_cmim
-w=11.0e-6
-l=11.0e-6
+w=7.0e-6
+l=7.0e-6
 m=1
 spiceprefix=X}
-T {0.18 pF for the 3.5 GHz match,
-not yet retuned on the extracted LNA} 640 150 0 0 0.2 0.2 {}
+T {0.08 pF, puts the 3.5 GHz match null near
+3.6 GHz on the extracted LNA; 6 to 9 um keep S11
+at or below -10 dB over the channel} 640 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 270 0 0 {name=Rs1
 w=0.5e-6
 l=45e-6

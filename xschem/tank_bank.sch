@@ -15,8 +15,8 @@ T {C2 branch} -60 -250 0 0 0.35 0.35 {}
 T {on in the 3.5 and 2.4 GHz modes} -60 -215 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -130 0 0 {name=C2
 model=cap_cmim
-w=23.2e-6
-l=23.2e-6
+w=24.0e-6
+l=24.0e-6
 m=1
 spiceprefix=X
 }
@@ -24,8 +24,8 @@ N 200 -160 200 -190 {lab=tank}
 C {devices/lab_pin.sym} 200 -190 0 0 {name=l1 lab=tank}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 0 0 0 {name=MS3
 l=0.13u
-w=160u
-ng=80
+w=168u
+ng=84
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -75,9 +75,9 @@ N 700 -100 700 -65 {lab=mid}
 N 700 -65 700 -30 {lab=mid}
 N 700 30 700 60 {lab=vss}
 C {devices/lab_pin.sym} 700 60 0 0 {name=l7 lab=vss}
-T {0.81 pF, puts the 1.5 nH tank at 3.5 GHz
+T {0.86 pF, puts the 1.4 nH tank at 3.5 GHz
 on the extracted LNA} 330 -150 0 0 0.2 0.2 {}
-T {Ron 6 ohm at ss_hot, with MS4
+T {Ron 5.7 ohm at ss_hot, with MS4
 holds bank Q above 9} 330 -10 0 0 0.2 0.2 {}
 T {20 kohm, off gate floats at RF} -80 -70 0 1 0.2 0.2 {}
 T {RH3 and RL3 hold an off drain at vdd/2, not vdd,
@@ -86,8 +86,8 @@ T {C3 branch} -60 200 0 0 0.35 0.35 {}
 T {on in the 2.4 GHz mode only} -60 235 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 320 0 0 {name=C3
 model=cap_cmim
-w=32.0e-6
-l=32.0e-6
+w=33.0e-6
+l=33.0e-6
 m=1
 spiceprefix=X
 }
@@ -95,8 +95,8 @@ N 200 290 200 260 {lab=tank}
 C {devices/lab_pin.sym} 200 260 0 0 {name=l8 lab=tank}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 450 0 0 {name=MS4
 l=0.13u
-w=240u
-ng=120
+w=248u
+ng=124
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -146,24 +146,24 @@ N 700 350 700 385 {lab=low}
 N 700 385 700 420 {lab=low}
 N 700 480 700 510 {lab=vss}
 C {devices/lab_pin.sym} 700 510 0 0 {name=l14 lab=vss}
-T {1.54 pF, with C2 puts the tank
-at 2.44 GHz} 330 300 0 0 0.2 0.2 {}
-T {Ron 4.2 ohm at ss_hot keeps the bank Q
-above 9 with the 1.54 pF C3} 330 440 0 0 0.2 0.2 {}
+T {1.63 pF, with C2 puts the tank
+at 2.46 GHz on the extracted LNA} 330 300 0 0 0.2 0.2 {}
+T {Ron 4.1 ohm at ss_hot keeps the bank Q
+above 9 with the 1.63 pF C3} 330 440 0 0 0.2 0.2 {}
 T {20 kohm, off gate floats at RF} -80 380 0 1 0.2 0.2 {}
 T {31 kohm each, about 20 uA when off} 830 395 0 0 0.2 0.2 {}
 T {de-Q branch} -60 650 0 0 0.35 0.35 {}
 T {on in the 5.2 GHz mode only} -60 685 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 900 0 0 {name=CQ
 model=cap_cmim
-w=10.5e-6
-l=10.5e-6
+w=14.0e-6
+l=14.0e-6
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 200 770 0 0 {name=RQ
 w=4e-6
-l=3.8e-6
+l=7.5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -174,8 +174,8 @@ N 200 740 200 710 {lab=tank}
 C {devices/lab_pin.sym} 200 710 0 0 {name=l15 lab=tank}
 N 200 800 200 870 {lab=dq_r}
 C {devices/lab_pin.sym} 200 835 0 0 {name=l16 lab=dq_r}
-T {264 ohm, with CQ it looks like 387 ohm
-and 55 fF across the tank at 5.25 GHz} 340 740 0 0 0.2 0.2 {}
+T {505 ohm, with CQ it looks like 525 ohm
+and 12 fF across the tank at 5.25 GHz} 340 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 1030 0 0 {name=MS5
 l=0.13u
 w=100u
@@ -229,8 +229,9 @@ N 700 930 700 965 {lab=dq}
 N 700 965 700 1000 {lab=dq}
 N 700 1060 700 1090 {lab=vss}
 C {devices/lab_pin.sym} 700 1090 0 0 {name=l22 lab=vss}
-T {0.17 pF, with RQ de-Qs the 5.2 GHz tank,
-so mu stays above 1 at ff_cold} 330 880 0 0 0.2 0.2 {}
+T {0.30 pF, large beside RQ so that the branch
+de-Qs the 5.2 GHz tank (mu above 1 at ff_cold)
+with little C, the peak near 5.05 GHz} 330 880 0 0 0.2 0.2 {}
 T {Ron 10 ohm at ss_hot, small next to RQ} 330 1020 0 0 0.2 0.2 {}
 T {20 kohm, off gate floats at RF} -80 960 0 1 0.2 0.2 {}
 T {hold divider, as RH3 and RL3} 830 975 0 0 0.2 0.2 {}
