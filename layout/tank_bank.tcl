@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] common.tcl]
 # sizes
 set c2_side 24.0            ;# 0.86 pF, 1.4 nH tank at 3.5 GHz on the extracted LNA
 set c3_side 33.0            ;# 1.63 pF, with C2 the tank at 2.44 GHz
-set cq_side 14.0            ;# 0.30 pF, large beside RQ so that it adds only 12 fF to the 5.2 GHz tank; 15 um and up moves the resistor banks onto the bottom vss strap
+set cq_side 14.0            ;# 0.30 pF, large beside RQ so that it adds only 17 fF to the 5.2 GHz tank; 15 um and up moves the resistor banks onto the bottom vss strap
 set cdt_side 75.0           ;# 8.4 pF, the largest single MIM the deck allows
 set rdt_width 67.0          ;# 3.0 ohm with its heads at tt, damps CDT against the bond wires
 set rdt_length 0.5
@@ -14,8 +14,8 @@ set ms4_fingers 124         ;# 248 um, Ron 4.1 ohm at ss_hot, so the bank Q stay
 set ms5_fingers 50          ;# 100 um, Ron 10 ohm, small next to RQ
 set finger_width 2.0
 set gate_length 0.13
-set rq_width 4.0            ;# with CQ puts 525 ohm and 12 fF across the 5.2 GHz tank
-set rq_length 7.5
+set rq_width 4.0            ;# with CQ puts 432 ohm and 17 fF across the 5.2 GHz tank; 7.5 um left mu 0.95 at ss_cold with 2 nH of vdd wire
+set rq_length 6.0
 set rg_length 40.0          ;# 20 kohm, so an off gate floats at RF
 set rh_length 60.0          ;# 31 kohm each, RH and RL hold an off drain at vdd/2
 set rl_length 60.0

@@ -14,9 +14,9 @@ xlga rf_in lg_m coil l=1.4n
 xlgb lg_m lg_b coil l=2.2n
 * source degeneration, sets the real part of the input near 50 ohm
 xls src vss coil l=0.45n
-* drain tank: 1.4 nH puts the 5.2 GHz mode's peak near 5.05 GHz on the bank's
-* own capacitance; 1.3 nH would centre it but costs 0.5 dB at 2.44 GHz, the
-* band with the least gain
+* drain tank: 1.4 nH puts the 5.2 GHz mode's peak near 4.96 GHz (tt) on the
+* bank's own capacitance; 1.3 nH centres it but costs about 1 dB at 2.44 GHz
+* at ss_hot, the band with the least gain
 xld vdd tank coil l=1.4n
 
 * the bondpad model carries no capacitance

@@ -163,7 +163,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 200 770 0 0 {name=RQ
 w=4e-6
-l=7.5e-6
+l=6.0e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -174,8 +174,9 @@ N 200 740 200 710 {lab=tank}
 C {devices/lab_pin.sym} 200 710 0 0 {name=l15 lab=tank}
 N 200 800 200 870 {lab=dq_r}
 C {devices/lab_pin.sym} 200 835 0 0 {name=l16 lab=dq_r}
-T {505 ohm, with CQ it looks like 525 ohm
-and 12 fF across the tank at 5.25 GHz} 340 740 0 0 0.2 0.2 {}
+T {407 ohm, with CQ it looks like 432 ohm
+and 17 fF across the tank at 5.25 GHz;
+7.5 um left mu 0.95 with 2 nH of vdd wire} 340 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 1030 0 0 {name=MS5
 l=0.13u
 w=100u
@@ -231,7 +232,7 @@ N 700 1060 700 1090 {lab=vss}
 C {devices/lab_pin.sym} 700 1090 0 0 {name=l22 lab=vss}
 T {0.30 pF, large beside RQ so that the branch
 de-Qs the 5.2 GHz tank (mu above 1 at ff_cold)
-with little C, the peak near 5.05 GHz} 330 880 0 0 0.2 0.2 {}
+with little C, the peak near 4.96 GHz} 330 880 0 0 0.2 0.2 {}
 T {Ron 10 ohm at ss_hot, small next to RQ} 330 1020 0 0 0.2 0.2 {}
 T {20 kohm, off gate floats at RF} -80 960 0 1 0.2 0.2 {}
 T {hold divider, as RH3 and RL3} 830 975 0 0 0.2 0.2 {}
