@@ -120,6 +120,24 @@ proc rppd_bank {name x y width length bars} {
 }
 
 # metal$low up to metal$high over one rectangle, with via arrays between
+# An rppd's guard ring tied down into the vss bus just below it (Metal1 to
+# Metal2), for the damping resistors whose lower head sits in that bus
+proc rppd_ring_tie {x1 y1 x2} {
+    rect metal1 $x1 [expr {$y1 - 0.215}] $x2 [expr {$y1 + 0.08}]
+    rect metal2 [expr {$x1 + 0.1}] [expr {$y1 - 0.215}] [expr {$x2 - 0.1}] [expr {$y1 - 0.01}]
+    foreach via {via1 via2} {
+        rect $via [expr {$x1 + 0.2}] [expr {$y1 - 0.21}] [expr {$x2 - 0.2}] [expr {$y1 - 0.01}]
+    }
+}
+
+# Via2 on both heads of an rppd bar centred at y. The generator draws each
+# head as a Metal2 strip from near to far off the centre line; the lower one
+# drops into a bus whose top is bus_top.
+proc rppd_head_vias {x1 x2 y near far bus_top} {
+    rect via2 $x1 [expr {$y - $far + 0.03}] $x2 [expr {$bus_top - 0.03}]
+    rect via2 $x1 [expr {$y + $near + 0.03}] $x2 [expr {$y + $far - 0.03}]
+}
+
 proc strap {low high x1 y1 x2 y2} {
     for {set metal $low} {$metal <= $high} {incr metal} {
         rect metal$metal $x1 $y1 $x2 $y2

@@ -50,18 +50,12 @@ foreach base $rows {
         set head_x1 [expr {$centre - $damp_width / 2 + 0.07}]
         set head_x2 [expr {$centre + $damp_width / 2 - 0.07}]
         set bar_y [expr {$base + $damp_y}]
-        rect via2 $head_x1 [expr {$bar_y - $far + 0.03}] $head_x2 [expr {$bus_top - 0.03}]
-        rect via2 $head_x1 [expr {$bar_y + $near + 0.03}] $head_x2 [expr {$bar_y + $far - 0.03}]
+        rppd_head_vias $head_x1 $head_x2 $bar_y $near $far $bus_top
 
         # upper head to the bottom plate
         strap 3 5 $head_x1 [expr {$bar_y + $near}] $head_x2 [expr {$mim_y + 1.0}]
 
-        # ring tied down into the bus
-        rect metal1 $ring_x1 [expr {$ring_y1 - 0.215}] $ring_x2 [expr {$ring_y1 + 0.08}]
-        rect metal2 [expr {$ring_x1 + 0.1}] [expr {$ring_y1 - 0.215}] [expr {$ring_x2 - 0.1}] [expr {$ring_y1 - 0.01}]
-        foreach via {via1 via2} {
-            rect $via [expr {$ring_x1 + 0.2}] [expr {$ring_y1 - 0.21}] [expr {$ring_x2 - 0.2}] [expr {$ring_y1 - 0.01}]
-        }
+        rppd_ring_tie $ring_x1 $ring_y1 $ring_x2
     }
 }
 

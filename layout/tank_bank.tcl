@@ -394,16 +394,11 @@ set rdt_head_x1 [expr {$rdt_centre - $rdt_width / 2 + 0.07}]
 set rdt_head_x2 [expr {$rdt_centre + $rdt_width / 2 - 0.07}]
 set bus_top [expr {$rdt_y - $rdt_near}]
 strap 3 5 [expr {$c2_x2 + 0.6}] 0 [expr {$rdt_x2 + 0.3}] $bus_top
-rect via2 $rdt_head_x1 [expr {$rdt_y - $rdt_far + 0.03}] $rdt_head_x2 [expr {$bus_top - 0.03}]
-rect via2 $rdt_head_x1 [expr {$rdt_y + $rdt_near + 0.03}] $rdt_head_x2 [expr {$rdt_y + $rdt_far - 0.03}]
+rppd_head_vias $rdt_head_x1 $rdt_head_x2 $rdt_y $rdt_near $rdt_far $bus_top
 strap 3 5 $rdt_head_x1 [expr {$rdt_y + $rdt_near}] $rdt_head_x2 [expr {$cdt_y1 + 1.0}]
 
 # RDT's ring tied down into the bus
-rect metal1 $rdt_x1 [expr {$rdt_y1 - 0.215}] $rdt_x2 [expr {$rdt_y1 + 0.08}]
-rect metal2 [expr {$rdt_x1 + 0.1}] [expr {$rdt_y1 - 0.215}] [expr {$rdt_x2 - 0.1}] [expr {$rdt_y1 - 0.01}]
-foreach via {via1 via2} {
-    rect $via [expr {$rdt_x1 + 0.2}] [expr {$rdt_y1 - 0.21}] [expr {$rdt_x2 - 0.2}] [expr {$rdt_y1 - 0.01}]
-}
+rppd_ring_tie $rdt_x1 $rdt_y1 $rdt_x2
 
 # resistor banks, each chain's first bar on the outer side
 set bank_y [grid_snap [expr {[dict get $dq y_b] + $finger_width / 2 + 0.22 - 0.71}]]
