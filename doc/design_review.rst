@@ -309,3 +309,262 @@ specification and the model change alone.
      - low
      - Reported at the first sample that sees them.
      - chotune_tb, undriven pins
+
+Review of the drawn core and the channels plan
+----------------------------------------------
+
+R20 to R29 and R35 came from a review of the drawn core by simulation, and
+R30 to R34 from one reading of the plan for the channels and the bypass
+state. C1 to C10 came from a reviewer who had only the specification and the
+first cut of the change that answers them (split output, damped decoupling,
+tapped Lg), and D1 to D12 from a second reviewer who had only the
+specification and the change as re-centred. The D findings are hand
+estimates; where a scratch run on the extracted core answers one, the figure
+is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R20
+     - ``.ci/run`` on a fresh machine failed, because the plots test calls
+       gnuplot, which it neither installed nor checked.
+     - high
+     - ``.ci/run`` installs every program that ``make test`` and ``make sim``
+       call (gnuplot-nox among them) and checks each with ``command -v``.
+     - ``.ci/run`` on a clean clone with gnuplot removed first
+   * - R21
+     - The 2.4 GHz match was centred near 2.9 GHz, so S11 at 2.44 GHz read
+       -7.84 dB at ss with cap bcs and a 0.25 nH vdd wire.
+     - high
+     - Re-centred on the extracted core: the 2.4 GHz null at 2.50 GHz at tt.
+       S11 rows over each channel and over the wire box.
+     - s11_channel_2g4, s11_2g44_supply; the crossings
+   * - R22
+     - The 5.2 GHz mode had no input tuning of its own (null near 4.1 GHz,
+       gain peak near 4.95 GHz).
+     - high
+     - Lg tapped at lg_m with MS6 shorting the second section in the 5.2 GHz
+       codes; CQ and RQ re-sized so the tank moves up. The tank still peaks
+       at 4.96 GHz at tt (aim 3% of 5.25 GHz, not met; the design notes
+       give the trade with 2.44 GHz gain).
+     - s21_channel_5g2, s11_channel_5g2 and the _alt rows, NF at the edges
+   * - R23
+     - A -10 dBm tone puts 2.48 V from the tank to the substrate.
+     - high
+     - Not fixed. The bypass state is not built yet.
+     - pending: blocker_device_voltage, bypass_state
+   * - R24
+     - ibias had no tolerance; 80 uA broke the 5.25 GHz gain, 120 uA the
+       power.
+     - medium
+     - ibias is stated as 100 uA plus or minus 10%. The gain and match rows
+       run at 90 uA and the power row at 110 uA at tt.
+     - the _iref_low rows, supply_power_iref_high
+   * - R25
+     - Band-change settling was measured against a value still moving, and
+       g1 stepped after each change.
+     - medium
+     - The band_change records hold the output to its steady state from
+       3 us after the change, both ways. bias_settle reads the input stage's
+       and follower's currents against their steady state. Caux from 11 to
+       7 um cut the g1 step (0.79 to 0.96 us us against 1.36 to 1.54 us).
+     - bias_settle_band_change; band_change records
+   * - R26
+     - mu fell below 1 with 0.32 nH of vss wire, and to -0.78 at 0.71 GHz
+       with 0.5 nH.
+     - medium
+     - Every decoupling MIM damped by 3 ohm; the loop through the vss wire
+       found (design notes, Channels and tolerances) and broken by the split
+       output with a 25 ohm join.
+     - mu rows over the wire box with the least mu above 0.5 GHz printed
+   * - R27
+     - The model is right only near each centre.
+     - medium
+     - Not fixed. The model's out-of-band error is stated in the datasheet.
+     - pending: model_out_of_band
+   * - R28
+     - A noise listing cut at a line boundary and a log cut inside its last
+       value passed.
+     - low
+     - Each writer ends its file with an end-of-data line that the readers
+       require.
+     - tcltest cases in tests/meas
+   * - R29
+     - The mu rows' figure sits at 0.1 GHz and hides the in-band margin; two
+       statements in the documents were wrong.
+     - low
+     - The sp benches print the least mu above 0.5 GHz and the datasheet
+       shows it. The load's noise (0.10 to 0.17 dB at 2.44 GHz) and the
+       model's 5.2 GHz out-of-band error are stated as measured.
+     - sp benches (mu_inband_min); the documents
+   * - R30
+     - A capacitor joining two ground domains that leave on separate wires
+       forms a resonant loop.
+     - high
+     - No capacitor joins vss and vss_out. CDO1, CDO2 and CK sit between
+       vdd_out, vsink and vss_out; the join is a 25 ohm rppd; every bulk and
+       tap stays on vss.
+     - core LVS; mu rows over the wire box
+   * - R31
+     - Power at 110 uA fails by design at ff_cold, while the specification
+       bounds power at typical.
+     - high
+     - The 110 uA power row runs at tt; ff_cold is recorded.
+     - supply_power_iref_high
+   * - R32
+     - The 2.4 GHz mode's C1 notch near 4.5 GHz cannot be fitted by two
+       bandpass sections.
+     - medium
+     - Not fixed, with R27.
+     - pending: model_out_of_band
+   * - R33
+     - A dense bond-wire grid in CI would cost 21 to 47 minutes.
+     - medium
+     - CI runs the corners of the wire box; ``make wires`` runs the dense
+       grid with its summary.
+     - make wires
+   * - R34
+     - A steering cascode gate behind 23 kohm floats at RF.
+     - medium
+     - Not built; applies to the bypass state.
+     - pending: bypass_state
+   * - R35
+     - ``make sim`` on a fresh clone failed (no GDS).
+     - medium
+     - ``make sim`` and ``make test`` depend on the netlists and the layout.
+     - ``.ci/run`` on a clean clone
+   * - C1
+     - The first cut still missed box and crossing cases in its own figures.
+     - high
+     - Re-centred on the real extraction; every box row met except as
+       listed in signoff/pending.
+     - the wire-box rows; the crossings
+   * - C2
+     - CDT's damping resistor sits in the tank's return loop and costs gain.
+     - medium
+     - Kept. The damping costs 0.45 dB at 2.44 GHz at ss_hot, and without it
+       mu with 2 nH and 0.4 nH wires falls to 0.96 (scratch runs, extracted
+       core).
+     - s21_channel_2g4 at ss_hot
+   * - C3
+     - The 2.4 GHz input leaned on the C1 boost.
+     - medium
+     - C1 kept at 18.5 um; the 2.4 GHz null sits at 2.50 GHz at tt.
+     - s11_channel_2g4
+   * - C4
+     - The change's figures were not from the extracted layout.
+     - medium
+     - Every figure in the design notes for this step is from the extracted
+       core.
+     - signoff run signoff/chotune.toml
+   * - C5
+     - MS6's Ron adds noise in the 5.2 GHz mode, worst at 1.08 V.
+     - low
+     - Measured: NF at the 5.35 GHz edge 4.58 dB at ss_hot against 5.0.
+     - nf_5g2_high_edge
+   * - C6
+     - The output MIM was undamped.
+     - low
+     - CDO1 and CDO2 each behind 3 ohm.
+     - mu rows over the wire box
+   * - C7
+     - The loop-gain estimate in the notes was wrong.
+     - low
+     - The design notes give the measured currents in each return and the
+       impedance into the chip's vss node in place of an estimate.
+     - the design notes
+   * - C8
+     - The 0.5 nH cases were not rerun and some rows were missing.
+     - low
+     - The box runs to 0.4 nH on each ground wire (twice nominal), as the
+       issue sets it; 0.5 nH is not a row.
+     - wire-box rows
+   * - C9
+     - Coupling between the domains through the devices was not discussed.
+     - low
+     - Every bulk stays on vss; the sink's source is on vss_out with its bulk
+       on vss, so the split is not perfect and the 25 ohm join sets it.
+     - the design notes
+   * - C10
+     - The tapped coil's coupling k was not stated.
+     - low
+     - Stated as k = 0 in spice/chotune.spice; a drawn coil needs its k.
+     - none yet
+   * - D1
+     - The 3 ohm dampers sit in the tank's return path and cost gain at
+       2.44 GHz.
+     - high
+     - Measured at 0.45 dB (as C2); kept, since mu needs it.
+     - s21_channel_2g4 at ss_hot
+   * - D2
+     - Each cap behind its own 3 ohm gives 3/N ohm in parallel; the vdd
+       network keeps a Q near 10 at about 0.46 GHz with a 2 nH wire.
+     - high
+     - Not changed. mu from 0.1 GHz holds at every box corner; a transient
+       kick on the supply is not run.
+     - mu rows over the wire box; none for the supply transient
+   * - D3
+     - Rjoin (25 ohm) still lets 20 to 35% of the load return into vss, and
+       Rout at 2.5 ohm moves S22.
+     - high
+     - Not changed. The box rows hold; S22 stays a stretch row.
+     - mu rows; s22 stretch rows
+   * - D4
+     - The tapped coil's sections are modelled without coupling.
+     - high
+     - Not fixed (as C10).
+     - none yet
+   * - D5
+     - The harness has no bond wire or ESD capacitance on rf_in and rf_out.
+     - high
+     - Not fixed; the specification's ports are referred to the package
+       pins.
+     - none yet
+   * - D6
+     - The off MS6 sits at zero bias and its junctions can conduct on
+       negative peaks.
+     - medium
+     - Not fixed; joins the blocker item.
+     - pending: blocker_device_voltage
+   * - D7
+     - MS6's Ron adds about 0.2 dB of NF in the 5.2 GHz mode.
+     - medium
+     - Measured as C5.
+     - nf_5g2 rows
+   * - D8
+     - The de-Q branch loses more in the other modes.
+     - medium
+     - Measured: 0.55 dB at 2.44 GHz and 1.3 dB at 3.5 GHz at ss_hot; the
+       branch holds mu in 5.2 GHz mode (0.94 without it).
+     - s21 channel rows
+   * - D9
+     - The package model has no mutual inductance between wires and one
+       lsupply for both vdd wires.
+     - medium
+     - Not fixed.
+     - none yet
+   * - D10
+     - The rows may not show how the box is crossed, and the power row must
+       count vdd_out.
+     - medium
+     - The box rows cross every value (32 runs a row); the power bench reads
+       the board supply, which feeds both vdd wires.
+     - power rows
+   * - D11
+     - The core's call to gate_switch might not match the subcircuit's pin
+       order.
+     - medium
+     - Checked: the generated subcircuit and the call list the same order.
+     - core LVS and the benches
+   * - D12
+     - The 5.2 GHz tank peaks near 4.96 GHz; the tank drop lost its 6 um of
+       clearance.
+     - low
+     - Kept, as R22. The drop's spacing is not changed.
+     - s21_channel_5g2

@@ -10,16 +10,16 @@ pads, with the package model in the harness.
 
 | block | as built |
 |---|---|
-| coils (outside the core, Q = 10) | Lg 2.85 nH, Ls 0.45 nH, Ld 1.5 nH; 80 fF of pad on rf_in and rf_out |
-| input stage | M1 64 fingers of 2.5 um at about 5 mA; aux device M2 20 fingers through MS1 (60 fingers) with Caux 0.22 pF; Mcas 80 fingers, gate at vdd; Cdc 5.0 pF; Rg 46 kohm from vbias; hold resistors RL1 and Rh1 |
-| gate switch | C1 0.43 pF across Lg through MS2 (52 fingers); own 23 kohm gate rppd; switch node held at vdd/2 when off |
-| tank bank | C2 0.84 pF with MS3 (80 fingers); C3 1.54 pF with MS4 (120 fingers); de-Q branch RQ (rppd) and CQ 0.18 pF through MS5 (50 fingers) in 5.2 GHz mode; off drains held at vdd/2 |
-| output buffer | Msf 70 fingers of 2 um at 3.5 mA, sink Msnk (l = 0.5 um); Cout 6.1 pF; Rout 10 ohm rppd into rf_out |
+| coils (outside the core, Q = 10) | Lg tapped, 1.4 nH from rf_in to lg_m and 2.2 nH from lg_m to lg_b (no mutual coupling modelled); Ls 0.45 nH; Ld 1.4 nH; 80 fF of pad on rf_in and rf_out |
+| input stage | M1 64 fingers of 2.5 um at about 5 mA; aux device M2 20 fingers through MS1 (60 fingers) with Caux 0.08 pF (7 um); Mcas 80 fingers, gate at vdd; Cdc 5.0 pF; Rg 46 kohm from vbias; hold resistors RL1 and Rh1; CDI 8.4 pF behind 3 ohm |
+| gate switch | C1 0.51 pF (18.5 um) across Lg through MS2 (52 fingers) in 2.4 GHz mode; MS6 (32 fingers) shorts lg_m to lg_b in the 5.2 GHz codes; own 23 kohm gate rppd each; switch node held at vdd/2 when off |
+| tank bank | C2 0.86 pF with MS3 (84 fingers); C3 1.63 pF with MS4 (124 fingers); de-Q branch RQ (407 ohm) and CQ 0.30 pF through MS5 (50 fingers) in 5.2 GHz mode; off drains held at vdd/2; CDT 8.4 pF behind 3 ohm |
+| output buffer | Msf 70 fingers of 2 um at 3.5 mA from vdd_out, sink Msnk (l = 0.5 um) to vss_out; Cout 6.1 pF; Rout 2.5 ohm rppd into rf_out; CDO1 and CDO2 8.4 pF each behind 3 ohm from vdd_out to vss_out; CK on vss_out; Rjoin 25 ohm from vss to vss_out |
 | bias | 100 uA into self-cascoded nmos mirrors, pmos outputs to a stacked M1 and Mcas replica (vbias) and a stacked follower and sink replica (vsink), each through a 49 kohm and 2 pF filter; level shifts RLS1 and RLS2 |
 | band decode | band0 and band1 with 122 kohm pull-downs; en_mid from band0, en_low from a skewed NAND of en_mid and band1, and their complements |
-| decoupling | 8.4 pF MIM undamped at each of the three vdd returns (CDI, CDT, CDO), four 8.4 pF MIMs each behind 10 ohm in the bias cell |
+| decoupling | four 8.4 pF MIMs each behind 10 ohm in the bias cell, and the decap cell with four 8.4 pF MIMs each behind 3 ohm |
 
-The supply takes 11.4 to 12.9 mW at tt, depending on the pin code. The locked
+The supply takes 12.6 to 13.4 mW at tt with fixed-seed mismatch (power bench), depending on the pin code and the sample. The locked
 rows and where they stand are in the README's results table, and the model is
 described under Model below. The sections that follow keep each design failure
 with its cause and fix, in the order they were met. Values that a later step
@@ -146,8 +146,10 @@ M1. At 0.25 nH the 5.2 GHz mode gave mu 0.93 at 5.77 GHz at ff_cold, with S22
 near -7 dB there. A 10 ohm rppd (Rout) between Cout and rf_out damps the
 loop: mu then stays at 1.04 or more with 0.25 nH of vss wire and 0.25 to 2 nH
 of vdd wire (sp_5g2, ff_cold, schematic), at a cost of about 1 dB of S21. At
-0.3 nH with a 2 nH vdd wire mu falls to 0.84, so the package must hold its
+0.3 nH with a 2 nH vdd wire mu falls to 0.84, so the package had to hold its
 vss wires to 0.25 nH. A 5 ohm Rout did not hold 0.3 nH either (mu 0.92).
+The output now has its own pins and Rout is 2.5 ohm, and each ground wire may
+reach 0.4 nH (Channels and tolerances).
 
 **Probed die.** With the RF ports referred to the chip's vss pad instead of
 the board ground, S22 at ff_cold is -8.4 dB at 2.44 GHz and -8.3 dB at
@@ -202,9 +204,150 @@ gain and less margin on S11. We took Lg 2.85 nH, Ls 0.45 nH, C1 0.43 pF
 and 4.23 dB at ss_hot, and mu of 1.04 or more at every corner with the vdd
 wire from 0.25 to 2 nH and the vss wire at 0.2 and 0.25 nH.
 
+## Channels and tolerances
+
+The rows at the band centres held, but a review of the drawn core found the
+matches and the 5.2 GHz tank off centre, mu below 1 with a long vss wire, and
+no tolerance on ibias (R21, R22, R24 and R26 in the design review). Every row
+now holds over each whole channel, over the corners of a bond-wire box (vdd
+wires 0.25 to 2 nH, each ground wire 0.2 to 0.4 nH) and with ibias at 90 uA.
+The figures in the other sections predate this step unless they
+say otherwise.
+
+**Supply resonance.** The undamped 8.4 pF MIMs at the three vdd returns
+resonated with the bond wires below the bands. With 0.5 nH of vss wire and
+0.25 nH of vdd wire, mu at ff_cold fell to -0.78 at 0.71 GHz in 3.5 GHz mode.
+3 ohm of rppd in series with each of CDI, CDT and CDO took that case to 0.955.
+With the damping in place, S21 at 2.44 GHz at ss_hot is 0.45 dB below the
+same core with 0.3 ohm in place of each 3 ohm, and without it mu with a 2 nH
+vdd wire and 0.4 nH on each ground wire falls to 0.96 at ff_cold in 3.5 GHz
+mode (scratch runs on the extracted core). The package's resonance between
+vdd and vss has a Q of about 2.5 to 3.5, not 1. A Q near 1 would need about
+3 ohm more in the tank's return loop, which costs gain at 2.44 GHz, and mu
+below the bands holds at this Q.
+
+**The loop through the vss wire.** After the damping, mu still fell in band
+with a long vss wire (0.73 at 3.97 GHz in 3.5 GHz mode and 0.65 at 5.47 GHz in
+5.2 GHz mode, 1 nH of vdd wire, 0.5 nH of vss wire, ff_cold). We drove the
+board end of the vss wire with 1 V and read each return. At 3.95 GHz in
+3.5 GHz mode the wire carried 29.6 mA, the input loop (Ls) 11.3 mA and the
+load current through the follower 47.8 mA. Looking into the chip's vss node
+we read -37 + j21 ohm (3.5 GHz mode, 4.0 GHz) and -42 + j4 ohm (5.2 GHz mode,
+5.2 GHz), so the node has gain of its own. The loop is common impedance: the
+load current flows through the vss wire, which also carries the input loop's
+return, so the output drives the source of M1. Referring either RF port to
+the chip's vss took mu back to 1.04, which confirms it.
+
+We tried, on the extracted core with edited netlists:
+
+| attempt | result |
+|---|---|
+| Rout from 10 to 25 ohm | mu 1.01 to 1.06 at 0.4 nH, but S21 at 5.25 GHz at ss_hot fell to 9.8 dB |
+| the follower on its own vdd_out and vss_out wires, no join | in-band mu 1.7, but 0.36 to 0.65 at 8.5 to 10 GHz, where the main domain (about 0.7 pF) and the vss wire resonate in series with Q near 8, and 0.72 at 2.58 GHz with CDO undamped |
+| a series C and switch for the 5.2 GHz input tuning | the switch's junction capacitance cost gain in the other modes |
+| a smaller Lg alone | low-band gain fell |
+| Ld fed from a separate vtank node | mu worse |
+
+The fix is the split output with a join: the follower's drain on vdd_out and
+its sink on vss_out, each with its own wire, CDO split into two damped MIMs
+between vdd_out and vss_out, CK moved to vss_out, and a 25 ohm rppd (Rjoin)
+between vss and vss_out that damps the series resonance of the two ground
+domains. No capacitor joins two domains, and every bulk and tap stays on
+vss. With the load's return off the vss wire, Rout went from 10 to 2.5 ohm.
+A decoupling cell (four 8.4 pF MIMs, each behind 3 ohm) added beside the bias
+gave 1.4 dB more at 2.44 GHz at ss_hot in a scratch run, as it shunts the
+vdd wire closer to the tank.
+
+**The 5.2 GHz mode's own input tuning.** Lg is tapped: 1.4 nH from rf_in to
+lg_m, then 2.2 nH to lg_b, and MS6 (32 fingers of 2.5 um, 23 kohm gate feed
+from en_mid_b) shorts the second section in the 5.2 GHz codes. The sections
+are modelled as two coils without mutual coupling, so a tapped spiral's k
+must be put into the model before the coil is drawn. With 1.9 nH in the
+5.2 GHz mode the input read 41.8 + j29 ohm at 5.25 GHz (S11 -10 dB); at
+1.4 nH S11 at 5.25 GHz is -17.5 dB or better at the four corners. MS6 reads 11.3 ohm at 5.25 GHz at ss_hot
+(gate_switch_ron), and NF at 5.35 GHz is 4.58 dB there against 5.0 dB.
+
+**Re-centring.** The real extraction of the new core came out with the
+5.2 GHz tank at 4.85 GHz, the 3.5 GHz match null at 3.21 GHz and S21 over
+the 5.2 GHz channel at 9.7 dB at ss_hot. We swept the coils and the MIM
+sides on the extracted core with the sizes made parameters of the extracted
+netlist, and took:
+
+| item | before | after | reason |
+|---|---|---|---|
+| Lga, Lgb | 1.9, 1.7 nH | 1.4, 2.2 nH | 5.2 GHz match, same total for the other modes |
+| CQ, RQ | 10.5 um, 3.8 um long | 14 um, 6 um long | a larger C beside a larger R adds 17 fF to the tank in place of 55 fF for the same damping |
+| C2, C3 | 23.2, 32 um | 24, 33 um | the 3.5 and 2.4 GHz tanks back on their centres |
+| MS3, MS4 | 80, 120 fingers | 84, 124 fingers | the bank's Q at 2.44 GHz at ss_hot back above 9 (9.18) with the larger C3 |
+| Caux | 11 um | 7 um | the 3.5 GHz match null from 3.21 to 3.65 GHz |
+
+Ld stays at 1.4 nH. The 5.2 GHz tank peaks at 4.96 GHz at tt, 5.5%
+below the centre against an aim of 3%. Ld at 1.3 nH centres it (5.24 GHz)
+but costs about 1 dB at 2.44 GHz at ss_hot, the band with the least gain,
+and the 5.2 GHz channel keeps 1.4 dB of margin at ss_hot as it is.
+
+Three layout limits set these sizes. CQ at 15 um or more moves the resistor
+banks under the de-Q branch onto the bottom vss strap, which shorted the hold
+dividers of mid, low and dq to vss (LVS). C2 at 23.9 um put two via stacks of
+the bottom strap 0.2 um apart (V3.b, V4.b), so it is 24 um. MS5 could not be
+narrowed to cut its off capacitance without redrawing the de-Q branch, and
+MS4 is as wide as C3 allows (a half wider than its MIM runs into the tank
+bus).
+
+**Stability margin of the de-Q branch.** RQ 7.5 um long gave mu 0.95 at
+ss_cold with 2 nH of vdd wire and 0.4 nH on each ground wire (mu_5g2_supply),
+so RQ went to 6 um (least mu from 0.1 GHz 1.031 over the box, set at 0.1 GHz; least mu above 0.5 GHz 1.034 at ss_cold with 2 nH and 0.4 nH wires). The branch costs 0.55 dB at 2.44 GHz and
+1.3 dB at 3.5 GHz at ss_hot through MS5's off capacitance, and without it mu
+in 5.2 GHz mode falls to 0.94 (scratch runs on the extracted core).
+
+**Operating point at 90 uA.** With RQ at 6 um, sp_5g2 at tt with a 90 uA
+reference stalled in dynamic gmin stepping for over ten minutes. A 1e12 ohm
+rshunt on every node lets it converge and moves the figures by 0.0002 dB, so
+the sign-off configuration sets it for every bench.
+
+**The g1 kick after a band change.** After a change from code 00 to 11, g1
+steps down as M2's source falls from vdd/2 to 0 and Caux's charge flows
+through Rg. Caux from 11 to 7 um (0.18 to 0.08 pF) cut the step. The input
+stage's current now stays within 2% of its steady state from 0.79 to 0.96 us
+(bias_settle, four corners) against 1.36 to 1.54 us before. Halving Rg would
+shorten it further at a cost of 0.01 to 0.02 dB of NF, and was not needed.
+
+**Where each row stands.** On the extracted core at the four corners
+(signoff run signoff/chotune.toml):
+
+| figure | worst at the four corners | where |
+|---|---|---|
+| S21 over the 2.4 GHz channel | 11.44 dB | ss_hot |
+| S21 over the 3.5 GHz channel | 13.48 dB | ss_hot |
+| S21 over the 5.2 GHz channel | 11.40 dB | ss_hot |
+| S11 over the 2.4, 3.5 and 5.2 GHz channels | -11.29, -10.91, -15.66 dB | ff_cold |
+| NF at the channel edges | 3.84 dB (2.4835 GHz), 2.55 dB (3.6 GHz), 4.58 dB (5.35 GHz) | ss_hot |
+| least mu above 0.5 GHz, default wires | 1.50, 1.50, 1.46 | ff_cold |
+| least mu above 0.5 GHz over the wire box | 1.49, 1.05, 1.03 | ff_cold, ff_cold, ss_cold (2 nH, 0.4 nH) |
+| S11 at the centres over the wire box | -9.89, -10.14, -12.77 dB | ff_cold |
+| S21 over the channels at 90 uA | 10.90, 12.95, 10.81 dB | ss_hot |
+| supply power at 110 uA | 14.17 mW at tt (16.05 mW at ff_cold, recorded) | |
+| bias settling after a band change | 0.96 us | ss_cold |
+
+At tt the 2.4 GHz tank peaks at 2.47 GHz and its match null sits at 2.50 GHz,
+and the 3.5 GHz tank at 3.46 GHz, all within 3% of the centre. The 3.5 GHz
+null (3.65 GHz) and the 5.2 GHz null (5.59 GHz) sit 4.3% and 6.5% high, but
+both matches are broad, and the 5.2 GHz tank sits 5.5% low. Every S21 and
+S11 channel row keeps at least 1.4 dB of margin at ss_hot and ff_cold; NF at
+5.35 GHz keeps 0.42 dB and at 2.4835 GHz 0.66 dB. For the 5.2 GHz tank we
+tried Ld at 1.3 nH (peak 5.24 GHz, about 1 dB less at 2.44 GHz at ss_hot),
+Ld at 1.35 nH (5.15 GHz, 0.45 dB less) and a longer RQ (7.5 to 11.5 um moved
+the peak by 0.02 GHz and cost mu). These aims stay on signoff/pending.
+
+The Cin window of the input stage's own row followed Caux: the re-centred LNA
+keeps S11 over the 3.5 GHz channel at or below -10 dB at the four corners for
+Caux from 6 to 9 um (10 um gives -9.7 dB at ss_hot), and the cell's C_in
+ratio at those ends, 1.078 (6 um, ff_cold) and 1.170 (9 um, ss_hot), is the
+new window.
+
 ## Extraction, before and after
 
-The figures below are at the final sizes. "Schematic" is the six leaf
+The figures below are at the sizes before Channels and tolerances. "Schematic" is the six leaf
 schematics under the hand-written core, with no wiring at all. "Extracted"
 is the drawn core extracted flat (capacitance only), with its routing. Both
 run the same benches with the package model.
@@ -405,6 +548,9 @@ wherever en_low is above half the supply.
 
 ## Recorded runs
 
+These were read before the re-centring of Channels and tolerances and were not
+rerun since.
+
 | run | figure | value |
 |---|---|---|
 | sp_2g4 at ss_hot, extracted core | S21, S11 at 2.44 GHz | 11.59 dB, -9.95 dB |
@@ -438,24 +584,29 @@ reaches Lg through C3 and the two off gates. mu stayed at its 0.1 GHz floor.
 `make crossings` runs every bench of signoff/chotune.toml at five more corners
 outside CI: ss at 1.32 V and -40 C (ss_cold_high), ff at 1.08 V and 85 C
 (ff_hot_low), and passives crossed against transistors (ss with cap bcs, ff
-with cap wcs, ss with res bcs and cap wcs). On the extracted core every
-locked row held at all nine corners. The tightest new cases were:
+with cap wcs, ss with res bcs and cap wcs). On the re-centred core we ran the
+S-parameter and noise benches there, with every row's wire box and 90 uA
+case (`signoff sim benches/crossings.toml` with those seven benches); the
+transient benches (function, power, bias_settle) and the model bench were
+not rerun at the crossings. The tightest cases were:
 
 | row | figure | crossing | four-corner worst |
 |---|---|---|---|
-| S11 at 2.44 GHz | -8.22 dB | ss with cap bcs | -9.93 dB (ff_cold) |
-| S21 at 2.44 GHz | 10.96 dB | ss with cap bcs | 11.59 dB (ss_hot) |
-| transient gain | 10.71 dB | ss with res bcs and cap wcs | 11.31 dB (ss_hot) |
-| S21 at 5.25 GHz | 10.77 dB | ss with res bcs and cap wcs | 11.38 dB (ss_hot) |
-| S11 at 5.25 GHz | -8.95 dB | ss with res bcs and cap wcs | -9.27 dB (ss_hot) |
-| NF at 5.25 GHz | 4.28 dB | ss with res bcs and cap wcs | 4.20 dB (ss_hot) |
+| mu over the wire box, 5.2 GHz mode | 0.998 (missed) | ss_cold_high, 2 nH, 0.4 nH, 0.4 nH | 1.031 |
+| S21 over the 5.2 GHz channel at 90 uA | 10.10 dB | ss with res bcs and cap wcs | 10.81 dB (ss_hot) |
+| S11 over the 3.5 GHz channel | -9.67 dB | ss with cap bcs | -10.91 dB (ff_cold) |
+| S11 at 3.5 GHz over the wire box | -9.33 dB | ss with cap bcs | -10.14 dB (ff_cold) |
+| S21 over the 5.2 GHz channel | 10.70 dB | ss with res bcs and cap wcs | 11.40 dB (ss_hot) |
+| NF at 5.35 GHz | 4.68 dB | ss with res bcs and cap wcs | 4.58 dB (ss_hot) |
+| S21 over the 2.4 GHz channel at 90 uA | 11.00 dB | ss with res bcs and cap wcs | 10.90 dB (ss_hot) |
 
-The rows that were already unmet stayed unmet. The blocker row read 1.92 to
-2.48 V (worst at ff_cold, 2.47 V at ss_cold_high), and S22 at 5.25 GHz
-(stretch) -8.51 dB at ff_cold. The model row was built after this run. The 2.44 GHz
-match at ss with cap bcs, 0.22 dB inside its limit, is the thinnest margin
-of the design. The crossing configuration has no pending list of its own, so
-its verdict is SIGNOFF FAIL on those three rows.
+Every other row of those benches held. The mu case is listed on
+signoff/pending and not mended: RQ at 5 um takes it to about 1.05, but costs
+about 0.6 dB over the 5.2 GHz channel, which the 90 uA case at the res bcs
+crossing (10.10 dB) cannot give. S22 at 2.44 GHz (stretch) read -8.58 dB at
+ss with cap bcs. Before the re-centring, the same run on the earlier core had
+its thinnest case at S11 at 2.44 GHz with ss and cap bcs (-8.22 dB); it now
+reads -12.33 dB there.
 
 ## Simulator traps
 
