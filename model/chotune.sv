@@ -12,35 +12,35 @@ module chotune #(
     // takes that corner's fit (chotune_fit.svh in the bench's run folder).
 
     // 2.4 GHz mode (band1 band0 = 1 1)
-    parameter real GAIN_2G4 = 5.057,
-    parameter real CENTRE_2G4_HZ = 2.507e9,
-    parameter real Q_2G4 = 5.057,
-    parameter real NF_2G4_DB = 2.020,
-    parameter real CUBIC_2G4 = -4.531,
+    parameter real GAIN_2G4 = 5.661,
+    parameter real CENTRE_2G4_HZ = 2.453e9,
+    parameter real Q_2G4 = 5.626,
+    parameter real NF_2G4_DB = 2.559,
+    parameter real CUBIC_2G4 = -7.651,
 
     // 3.5 GHz mode (0 1)
-    parameter real GAIN_3G5 = 5.998,
-    parameter real CENTRE_3G5_HZ = 3.465e9,
-    parameter real Q_3G5 = 4.869,
-    parameter real NF_3G5_DB = 1.832,
-    parameter real CUBIC_3G5 = -2.238,
+    parameter real GAIN_3G5 = 7.469,
+    parameter real CENTRE_3G5_HZ = 3.442e9,
+    parameter real Q_3G5 = 5.644,
+    parameter real NF_3G5_DB = 1.830,
+    parameter real CUBIC_3G5 = -4.872,
 
     // 5.2 GHz mode (0 0)
-    parameter real GAIN_5G2 = 4.873,
-    parameter real CENTRE_5G2_HZ = 4.956e9,
-    parameter real Q_5G2 = 5.496,
-    parameter real NF_5G2_DB = 3.422,
-    parameter real CUBIC_5G2 = -3.003,
+    parameter real GAIN_5G2 = 5.435,
+    parameter real CENTRE_5G2_HZ = 4.966e9,
+    parameter real Q_5G2 = 5.459,
+    parameter real NF_5G2_DB = 3.439,
+    parameter real CUBIC_5G2 = -2.183,
 
     // fourth pin code, 5.2 GHz mode (1 0)
-    parameter real GAIN_5G2_ALT = 4.874,
-    parameter real CENTRE_5G2_ALT_HZ = 4.956e9,
-    parameter real Q_5G2_ALT = 5.497,
-    parameter real NF_5G2_ALT_DB = 3.422,
-    parameter real CUBIC_5G2_ALT = -3.004,
+    parameter real GAIN_5G2_ALT = 5.434,
+    parameter real CENTRE_5G2_ALT_HZ = 4.966e9,
+    parameter real Q_5G2_ALT = 5.458,
+    parameter real NF_5G2_ALT_DB = 3.439,
+    parameter real CUBIC_5G2_ALT = -2.182,
 
     // output buffer, every mode
-    parameter real CUBIC_OUT = -1.568
+    parameter real CUBIC_OUT = -1.589
 ) (
     input  logic sample_clk,
     input  logic band0,
