@@ -18,6 +18,7 @@ set gate_node xdut.xcore.xinput_g1
 set cascode_node xdut.xcore.xinput_cas
 set follower_node xdut.xcore.xbuffer_src
 set plate_node xdut.xcore.xbuffer_out_plate
+set dut "xdut rf_in rf_out band0 band1 ibias vdd vss vdd_out vss_out chotune"
 set buffer_window 0.1
 # two-tone spacing
 set difference_hz 20e6
@@ -123,7 +124,7 @@ if {[catch {
     set body [list ".param b1=1 b0=1" \
         "vin rf_in 0 dc 0 ac 1 portnum 1 z0 50" \
         "vout rf_out 0 dc 0 ac 0 portnum 2 z0 50" \
-        "xdut rf_in rf_out band0 band1 ibias vdd vss vdd_out vss_out chotune" \
+        $dut \
         ".control" "set num_threads=1"]
     foreach {mode b1 b0 centre} $modes {
         lappend body {*}[mode_lines $b1 $b0] "sp lin [join $sweep]" "wrdata sp_$mode.txt S_1_1 S_2_1 S_1_2 S_2_2" \
@@ -137,7 +138,7 @@ if {[catch {
         "vin source 0 dc 0 ac 1" \
         "rsource source rf_in 50 noisy=0" \
         "rload rf_out 0 50" \
-        "xdut rf_in rf_out band0 band1 ibias vdd vss vdd_out vss_out chotune" \
+        $dut \
         ".control" "set num_threads=1" "set sqrnoise"]
     # Each noise run adds a spectrum plot and an integrated one, numbered on from the last.
     set spectrum 1
@@ -163,7 +164,7 @@ if {[catch {
         "vin source 0 dc 0 ac 0" \
         "rsource source rf_in 50" \
         "rload rf_out 0 50" \
-        "xdut rf_in rf_out band0 band1 ibias vdd vss vdd_out vss_out chotune" \
+        $dut \
         "iinject $cascode_node xdut.src dc 0 ac 1" \
         ".control" "set num_threads=1"]
     foreach {mode b1 b0 centre} $modes {
@@ -184,7 +185,7 @@ if {[catch {
     set body [list ".param b1=1 b0=1" \
         "rin rf_in 0 50" \
         "rout rf_out 0 50" \
-        "xdut rf_in rf_out band0 band1 ibias vdd vss vdd_out vss_out chotune" \
+        $dut \
         "vforce $gate_node 0 dc 0.6" \
         ".control" "set num_threads=1"]
     foreach {mode b1 b0 centre} $modes {
@@ -201,7 +202,7 @@ if {[catch {
     # path carries the load current that the RF path does, through Rout.
     set body [list ".param b1=1 b0=1" \
         "rin rf_in 0 50" \
-        "xdut rf_in rf_out band0 band1 ibias vdd vss vdd_out vss_out chotune" \
+        $dut \
         "vtank tank_drive 0 dc 1.2" \
         "rtankforce tank_drive xdut.tank 1e12" \
         "vcout $follower_node $plate_node dc 0" \
