@@ -7,8 +7,8 @@
 * because ngspice's resistor temp parameter acts as an offset.
 vin source 0 dc 0 ac 1
 rsource source rf_in 50 noisy=0
-* The load's own noise is counted, which reads NF 0.06 to 0.14 dB above the
-* standard definition.
+* The load's own noise is counted, which the standard definition of NF leaves
+* out, so the figures read slightly above it.
 rload rf_out 0 50
 xdut rf_in rf_out band0 band1 ibias vdd vss vdd_out vss_out chotune
 

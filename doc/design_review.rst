@@ -189,8 +189,8 @@ specification and the model change alone.
      - 200 steps a cycle.
      - function_typical, function_corners
    * - R17
-     - The noise benches count the 50 ohm load's own noise, 0.06 to 0.14 dB
-       pessimistic against the standard definition.
+     - The noise benches count the 50 ohm load's own noise, which reads them
+       above the standard definition.
      - low
      - Kept, and said in the README and the noise benches. The locked rows'
        text cannot be edited in the project.
@@ -218,7 +218,8 @@ specification and the model change alone.
      - At ss, -40 C and 1.32 V with a 2 nH vdd wire, the fourth pin code
        gave mu 0.9997 at 5.84 GHz.
      - high
-     - Fixed with P2. mu is now 1.06 there.
+     - Fixed with P2 on the core of that build: mu read 1.06 there, with
+       typical passives. The present core's case is R36.
      - make crossings, sp_5g2 and sp_5g2_alt at ss_cold_high
    * - P2
      - The 0.2 nH vss wire is shared by the input and output returns. At
@@ -313,7 +314,7 @@ specification and the model change alone.
 Review of the drawn core and the channels plan
 ----------------------------------------------
 
-R20 to R29 and R35 came from a review of the drawn core by simulation, and
+R20 to R29, R35 and R36 came from reviews of the drawn core by simulation, and
 R30 to R34 from one reading of the plan for the channels and the bypass
 state. C1 to C10 came from a reviewer who had only the specification and the
 first cut of the change that answers them (split output, damped decoupling,
@@ -400,8 +401,8 @@ is given.
        statements in the documents were wrong.
      - low
      - The sp benches print the least mu above 0.5 GHz and the datasheet
-       shows it. The load's noise (0.10 to 0.17 dB at 2.44 GHz) and the
-       model's 5.2 GHz out-of-band error are stated as measured.
+       shows it. The model's 5.2 GHz out-of-band error is stated as
+       measured, and the load's share of the NF rows in words (R36).
      - sp benches (mu_inband_min); the documents
    * - R30
      - A capacitor joining two ground domains that leave on separate wires
@@ -439,6 +440,13 @@ is given.
      - medium
      - ``make sim`` and ``make test`` depend on the netlists and the layout.
      - ``.ci/run`` on a clean clone
+   * - R36
+     - The documents understated the 5.2 GHz instability at ss, 1.32 V and
+       -40 C, read with typical passives, and overstated the load's share of
+       the NF rows.
+     - medium
+     - Both corrected in the documents; the mu case stays listed.
+     - signoff/pending
    * - C1
      - The first cut still missed box and crossing cases in its own figures.
      - high
