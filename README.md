@@ -130,19 +130,19 @@ Each drawn cell and the core also pass their own configuration in signoff/
 corners of `make crossings` and what they gave are in the design notes.
 
 Every figure not yet met or not yet built is listed in `signoff/pending`,
-which CI prints. The noise rows count the 50 ohm load's own noise, which
-the standard definition of NF leaves out, so they read slightly above it.
-The benches feed the chip through a package
-from a decoupled board supply: vdd and vdd_out each through 1 nH and 0.1 ohm
-of bond wire, vss and vss_out each through 0.2 nH and 0.05 ohm to the board
-ground that the RF ports use. The wire-box rows hold every mode from 0.25 to
-2 nH on the vdd wires and 0.2 to 0.4 nH on each ground wire at the four
-corners; at ss, 1.32 V and -40 C the 5.2 GHz codes fall below mu 1 with
-both ground wires near 0.4 nH (signoff/pending). Each sp bench
-also prints the least mu above 0.5 GHz, the in-band margin, which the mu rows
-(set at 0.1 GHz) do not show: 1.46 to 1.50 at ff_cold with the default wires,
-and 1.03 at worst over the wire box (5.2 GHz mode, ss_cold, 2 nH and 0.4 nH).
-`make wires` runs a denser grid of wires outside CI.
+which CI prints. The noise rows count the 50 ohm load's own noise, which the
+standard definition of NF leaves out, so they read slightly above it. The
+benches feed the chip through a package from a decoupled board supply: vdd and
+vdd_out each through 1 nH and 0.1 ohm of bond wire, vss and vss_out each
+through 0.2 nH and 0.05 ohm to the board ground that the RF ports use. The
+wire-box rows hold every mode from 0.25 to 2 nH on the vdd wires and 0.2 to
+0.4 nH on each ground wire at the four corners; at ss, 1.32 V and -40 C the
+5.2 GHz codes fall below mu 1 with both ground wires near 0.4 nH
+(signoff/pending). Each sp bench also prints the least mu above 0.5 GHz, the
+in-band margin, which the mu rows (set at 0.1 GHz) do not show: 1.46 to 1.50
+at ff_cold with the default wires, and 1.03 at worst over the wire box (5.2
+GHz mode, ss_cold, 2 nH and 0.4 nH). `make wires` runs a denser grid of wires
+outside CI.
 
 ## Use
 

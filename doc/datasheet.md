@@ -316,8 +316,8 @@ decap cell (four units), two more between vdd_out and vss_out (CDO1, CDO2), and 
 from 0.25 to 2 nH on the two vdd wires and from 0.2 to 0.4 nH on each ground wire.
 At ss, 1.32 V and -40 C the 5.2 GHz codes fail. mu falls below 1 near 4.5 GHz once
 both ground wires approach 0.4 nH, and reactive source and load terminations can
-then sustain an oscillation (signoff/pending).
-Over that box the least mu from 0.1 GHz is 1.031 (ff_cold, set at 0.1 GHz), and
+then sustain an oscillation (signoff/pending). At the four sign-off corners, over
+the box, the least mu from 0.1 GHz is 1.031 (ff_cold, set at 0.1 GHz), and
 the least mu above 0.5 GHz, the in-band margin, is 1.49 in 2.4 GHz mode, 1.05 in
 3.5 GHz mode and 1.03 in 5.2 GHz mode (ss_cold, 2 nH of vdd wire, 0.4 nH on each
 ground wire; sp benches, extracted core). With the default wires it is 1.50, 1.50

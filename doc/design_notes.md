@@ -586,8 +586,8 @@ outside CI: ss at 1.32 V and -40 C (ss_cold_high), ff at 1.08 V and 85 C
 (ff_hot_low), both with typical resistors, capacitors and HBTs, and passives
 crossed against transistors (ss with cap bcs, ff with cap wcs, ss with res bcs
 and cap wcs). On the re-centred core the S-parameter and noise benches ran
-there, with every row's wire box and 90 uA
-case (`signoff sim benches/crossings.toml` with those seven benches); the
+there, with every row's wire box and 90 uA case (`signoff sim
+benches/crossings.toml` with those seven benches); the
 transient benches (function, power, bias_settle) and the model bench were
 not rerun at the crossings. The tightest cases were:
 
@@ -601,15 +601,14 @@ not rerun at the crossings. The tightest cases were:
 | NF at 5.35 GHz | 4.68 dB | ss with res bcs and cap wcs | 4.58 dB (ss_hot) |
 | S21 over the 2.4 GHz channel at 90 uA | 11.00 dB | ss with res bcs and cap wcs | 10.90 dB (ss_hot) |
 
-Every other row of those benches held. The mu case is listed on
-signoff/pending and not mended. With the ss corners' wcs passives at 1.32 V
-and -40 C the 5.2 GHz codes fall further below 1, with figures on
-signoff/pending. With typical passives RQ at 5 um takes the case to about
-1.05, but costs about 0.6 dB over the 5.2 GHz channel, which the 90 uA case at the res bcs
-crossing (10.10 dB) cannot give. S22 at 2.44 GHz (stretch) read -8.58 dB at
-ss with cap bcs. Before the re-centring, the same run on the earlier core had
-its thinnest case at S11 at 2.44 GHz with ss and cap bcs (-8.22 dB); it now
-reads -12.33 dB there.
+Every other row of those benches held. The mu case is not mended; with the ss
+corners' wcs passives at 1.32 V and -40 C the 5.2 GHz codes fall further below
+1, and signoff/pending gives those figures. With typical passives RQ at 5 um
+takes the case to about 1.05, but costs about 0.6 dB over the 5.2 GHz channel,
+which the 90 uA case at the res bcs crossing (10.10 dB) cannot give. S22 at
+2.44 GHz (stretch) read -8.58 dB at ss with cap bcs. Before the re-centring,
+the same run on the earlier core had its thinnest case at S11 at 2.44 GHz with
+ss and cap bcs (-8.22 dB); it now reads -12.33 dB there.
 
 ## Simulator traps
 
