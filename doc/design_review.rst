@@ -314,14 +314,14 @@ specification and the model change alone.
 Review of the drawn core and the channels plan
 ----------------------------------------------
 
-R20 to R29, R35 and R36 came from reviews of the drawn core by simulation, and
-R30 to R34 from one reading of the plan for the channels and the bypass
-state. C1 to C10 came from a reviewer who had only the specification and the
-first cut of the change that answers them (split output, damped decoupling,
-tapped Lg), and D1 to D12 from a second reviewer who had only the
-specification and the change as re-centred. The D findings are hand
-estimates; where a scratch run on the extracted core answers one, the figure
-is given.
+R20 to R29, R35 and R36 came from reviews of the drawn core by simulation, R30
+to R34 from one reading of the plan for the channels and the bypass state, and
+R37 from a check of the drawn cells against the kit's wide-metal spacing rules.
+C1 to C10 came from a reviewer who had only the specification and the first cut
+of the change that answers them (split output, damped decoupling, tapped Lg),
+and D1 to D12 from a second reviewer who had only the specification and the
+change as re-centred. The D findings are hand estimates; where a scratch run on
+the extracted core answers one, the figure is given.
 
 .. list-table::
    :header-rows: 1
@@ -447,6 +447,14 @@ is given.
      - medium
      - Both corrected in the documents; the mu case stays listed.
      - signoff/pending
+   * - R37
+     - Wide Metal3 0.21 um apart over Msf and Msnk (0.24 um, M3.e), and the
+       tank bank's middle vss spine 0.365 um from CQ's bottom plate on
+       Metal5 (0.6 um, M5.f), in output_buffer, tank_bank and the core.
+       signoff's drc does not flag either rule.
+     - high
+     - Both spaced to the rule; see Wide-metal spacing in the design notes.
+     - not in CI: a wide-line space check outside the repository
    * - C1
      - The first cut still missed box and crossing cases in its own figures.
      - high

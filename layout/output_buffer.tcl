@@ -30,20 +30,28 @@ set vsink_width 2.4         ;# 2 x 2 TopVia1 cuts up to the vsink line
 set tongue_width 4.0        ;# CK's top plate down to the vsink line
 set port_width 2.0          ;# ports on wide metal
 
+# The two Metal3 halves over a device's stripes keep 0.24 um apart, the
+# space beside Metal3 wider than 0.39 um over a run of more than 1 um
+# (M3.e), so each starts 0.12 um off the centre line.
+set half_gap 0.12
+
 # Both devices draw their stripes at a pitch of l + 0.38 um. A stripe's
 # Metal2 covers one half of the finger, from 0.145 um across the centre line
-# to at least w/2 - 0.235 um out. A via2 from 0.105 um to w/2 - 0.28 um
-# keeps the 0.05 um endcap (V2.c1), holds two cuts and meets only the
-# stripes of its own half. One cut per stripe cost 0.02 dB of gain in the
-# "rc" extraction.
+# to at least w/2 - 0.235 um out. A via2 from 0.12 um to w/2 - 0.265 um
+# starts with the Metal3 half, holds two cuts and meets only the stripes of
+# its own half. A Metal2 patch carries the stripe out to w/2 - 0.215 um, so
+# that it still ends 0.05 um past the outer cut (V2.c1). One cut per stripe
+# cost 0.02 dB of gain in the "rc" extraction.
 proc stripe_vias {fingers length finger_width centre_x centre_y even_side} {
     set pitch [expr {$length + 0.38}]
     for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
         set x [expr {$centre_x + ($stripe - $fingers / 2.0) * $pitch}]
         set side [expr {$stripe % 2 == 0 ? $even_side : -$even_side}]
-        set inner [expr {$centre_y + $side * 0.105}]
-        set outer [expr {$centre_y + $side * ($finger_width / 2 - 0.28)}]
+        set inner [expr {$centre_y + $side * $::half_gap}]
+        set outer [expr {$centre_y + $side * ($finger_width / 2 - 0.265)}]
+        set cap [expr {$centre_y + $side * ($finger_width / 2 - 0.215)}]
         rect via2 [expr {$x - 0.1}] [expr {min($inner, $outer)}] [expr {$x + 0.1}] [expr {max($inner, $outer)}]
+        rect metal2 [expr {$x - 0.1}] [expr {min($inner, $cap)}] [expr {$x + 0.1}] [expr {max($inner, $cap)}]
     }
 }
 
@@ -155,14 +163,14 @@ strap 3 5 [expr {$sf_x1 - 0.08}] 0 [expr {$sk_x2 + 0.08}] $src_bus_height
 top_strap [expr {$sf_x1 - 0.08}] 0 [expr {$sk_x2 + 0.08}] $src_bus_height
 rect metal6 [expr {$cout_x1 + $plate_inset}] 0 [expr {$sk_x2 + 0.08}] [expr {$mim_y + $plate_inset + 0.2}]
 foreach x1 [list $sf_x1 $sk_x1] x2 [list $sf_x2 $sk_x2] {
-    rect metal3 [expr {$x1 - 0.08}] $src_bus_height [expr {$x2 + 0.08}] [expr {$mos_y - 0.105}]
+    rect metal3 [expr {$x1 - 0.08}] $src_bus_height [expr {$x2 + 0.08}] [expr {$mos_y - $half_gap}]
 }
 
 # vdd_out: Msf drains to CDO1's top plate
 strap 3 5 [expr {$sf_x1 - 0.08}] $top_bus_y [expr {$sf_x2 + 0.08}] $top_bus_top
 top_strap [expr {$sf_x1 - 0.08}] $top_bus_y [expr {$sf_x2 + 0.08}] $top_bus_top
 rect metal6 [expr {$sf_x1 - 0.08}] $top_bus_y [expr {$sf_x2 + 0.08}] [expr {$mim_y + $plate_inset + 0.2}]
-rect metal3 [expr {$sf_x1 - 0.08}] [expr {$mos_y + 0.105}] [expr {$sf_x2 + 0.08}] $top_bus_y
+rect metal3 [expr {$sf_x1 - 0.08}] [expr {$mos_y + $half_gap}] [expr {$sf_x2 + 0.08}] $top_bus_y
 stripe_vias $sf_fingers $sf_length $sf_finger_width $sf_x $mos_y 1
 
 # vss_out: Msnk sources up into the return under the MIMs
@@ -175,7 +183,7 @@ strap 3 4 [expr {$sk_x1 - 0.08}] $top_bus_y [expr {$sk_x2 + 0.08}] $top_bus_top
 rect metal4 [expr {$sk_x1 - 0.08}] $top_bus_top [expr {$sk_x2 + 0.08}] $return_y2
 strap 3 4 [expr {$sk_x2 - 1.0}] $mim_y $width $return_y2
 strap 3 4 [expr {$cout_x2 + 0.4}] $mim_y $width [expr {$mim_y + $wide_return_height}]
-rect metal3 [expr {$sk_x1 - 0.08}] [expr {$mos_y + 0.105}] [expr {$sk_x2 + 0.08}] $top_bus_y
+rect metal3 [expr {$sk_x1 - 0.08}] [expr {$mos_y + $half_gap}] [expr {$sk_x2 + 0.08}] $top_bus_y
 stripe_vias $sink_fingers $sink_length $sink_finger_width $sk_x $mos_y -1
 strap 4 5 [expr {$ck_x1 + 1.0}] [expr {$mim_y + 0.8}] [expr {$ck_x2 - 1.0}] [expr {$return_y2 - 0.2}]
 

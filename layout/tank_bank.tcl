@@ -421,12 +421,16 @@ if {$dq_g_x - 0.18 - [lindex [dict get $dq line] 1] < 0.25} {
 # Spines join the straps to the bottom strap, and the one beside CDT carries
 # the return current down to the vss port. The middle spine leaves out Metal3
 # near S2, or S2 would count as wide Metal3 and need 0.6 um to the drain half
-# of MS4 (M3.f).
+# of MS4 (M3.f). Beside CQ its Metal5 stops 0.6 um short of CQ's bottom
+# plate, since both are wider than 10 um and run side by side for more than
+# 10 um (M5.f).
 lassign [dict get $bank_low frame] - - low_x2
 set spine_x1 [expr {$low_x2 + 1.0}]
 set spine_x2 [expr {[dict get $dq x1] - 1.08}]
+set spine_m5_x2 [grid_snap [expr {min($spine_x2, $cq_x1 - 0.6)}]]
 set spine_y [expr {$s2_top - $source_height - 5.5}]
-strap 3 5 $spine_x1 $strap_y $spine_x2 $spine_y
+strap 3 4 $spine_x1 $strap_y $spine_x2 $spine_y
+strap 4 5 $spine_x1 $strap_y $spine_m5_x2 $spine_y
 strap 4 5 $spine_x1 $spine_y $spine_x2 $s2_top
 strap 3 5 [expr {$c2_x2 + 0.6}] 0 $strap_x2 $height
 

@@ -12,32 +12,32 @@ module chotune #(
     // takes that corner's fit (chotune_fit.svh in the bench's run folder).
 
     // 2.4 GHz mode (band1 band0 = 1 1)
-    parameter real GAIN_2G4 = 5.661,
+    parameter real GAIN_2G4 = 5.663,
     parameter real CENTRE_2G4_HZ = 2.453e9,
-    parameter real Q_2G4 = 5.626,
-    parameter real NF_2G4_DB = 2.559,
+    parameter real Q_2G4 = 5.627,
+    parameter real NF_2G4_DB = 2.558,
     parameter real CUBIC_2G4 = -7.651,
 
     // 3.5 GHz mode (0 1)
-    parameter real GAIN_3G5 = 7.469,
+    parameter real GAIN_3G5 = 7.475,
     parameter real CENTRE_3G5_HZ = 3.442e9,
-    parameter real Q_3G5 = 5.644,
+    parameter real Q_3G5 = 5.646,
     parameter real NF_3G5_DB = 1.830,
-    parameter real CUBIC_3G5 = -4.872,
+    parameter real CUBIC_3G5 = -4.871,
 
     // 5.2 GHz mode (0 0)
-    parameter real GAIN_5G2 = 5.435,
+    parameter real GAIN_5G2 = 5.434,
     parameter real CENTRE_5G2_HZ = 4.966e9,
-    parameter real Q_5G2 = 5.459,
+    parameter real Q_5G2 = 5.454,
     parameter real NF_5G2_DB = 3.439,
-    parameter real CUBIC_5G2 = -2.183,
+    parameter real CUBIC_5G2 = -2.184,
 
     // fourth pin code, 5.2 GHz mode (1 0)
-    parameter real GAIN_5G2_ALT = 5.434,
+    parameter real GAIN_5G2_ALT = 5.433,
     parameter real CENTRE_5G2_ALT_HZ = 4.966e9,
-    parameter real Q_5G2_ALT = 5.458,
+    parameter real Q_5G2_ALT = 5.453,
     parameter real NF_5G2_ALT_DB = 3.439,
-    parameter real CUBIC_5G2_ALT = -2.182,
+    parameter real CUBIC_5G2_ALT = -2.183,
 
     // output buffer, every mode
     parameter real CUBIC_OUT = -1.589

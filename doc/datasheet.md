@@ -77,70 +77,70 @@ well.
 | Parameter | Min | Typ (tt) | Max | Unit | Limit | Bench | Source |
 |---|---|---|---|---|---|---|---|
 | Transient gain into 50 ohm, worst of the four pin codes, each at its own band centre | 13.31 (tt) | 13.31 | 13.31 (tt) | dB | at least 10 | function | extracted |
-| Transient gain into 50 ohm, worst of the four pin codes, at every corner | 12.01 (ss_hot) | 13.31 | 14.09 (ff_cold) | dB | at least 10 | function | extracted |
+| Transient gain into 50 ohm, worst of the four pin codes, at every corner | 12.02 (ss_hot) | 13.31 | 14.09 (ff_cold) | dB | at least 10 | function | extracted |
 | S21 at 2.44 GHz in 2.4 GHz mode | 12.07 (ss_hot) | 14.99 | 15.4 (ff_cold) | dB | at least 10 | sp_2g4 | extracted |
-| S21 at 3.5 GHz in 3.5 GHz mode | 14.61 (ss_hot) | 17.34 | 18.67 (ff_cold) | dB | at least 10 | sp_3g5 | extracted |
+| S21 at 3.5 GHz in 3.5 GHz mode | 14.62 (ss_hot) | 17.34 | 18.67 (ff_cold) | dB | at least 10 | sp_3g5 | extracted |
 | S21 at 5.25 GHz in 5.2 GHz mode | 12.29 (ss_hot) | 13.41 | 14.2 (ff_cold) | dB | at least 10 | sp_5g2 | extracted |
 | S21 at 2.44 GHz in 2.4 GHz mode, fixed-seed mismatch at typical | 14.78 (tt sample 8) | - | 15.17 (tt sample 4) | dB | at least 10 | sp_2g4 | extracted |
-| NF at 2.44 GHz in 2.4 GHz mode, from .noise with coil and port resistances | 1.815 (ff_cold) | 2.559 | 3.605 (ss_hot) | dB | at most 4.5 | noise_2g4 | extracted |
+| NF at 2.44 GHz in 2.4 GHz mode, from .noise with coil and port resistances | 1.815 (ff_cold) | 2.558 | 3.605 (ss_hot) | dB | at most 4.5 | noise_2g4 | extracted |
 | NF at 3.5 GHz in 3.5 GHz mode, from .noise with coil and port resistances | 1.375 (ff_cold) | 1.83 | 2.39 (ss_hot) | dB | at most 4.5 | noise_3g5 | extracted |
 | NF at 5.25 GHz in 5.2 GHz mode, from .noise with coil and port resistances | 2.597 (ff_cold) | 3.439 | 4.443 (ss_hot) | dB | at most 5.0 | noise_5g2 | extracted |
 | S11 at 2.44 GHz in 2.4 GHz mode | -26.69 (ss_cold) | -18.23 | -13.21 (ff_cold) | dB | at most -8 | sp_2g4 | extracted |
-| S11 at 3.5 GHz in 3.5 GHz mode | -12.55 (ss_cold) | -11.76 | -11.21 (ff_cold) | dB | at most -8 | sp_3g5 | extracted |
-| S11 at 5.25 GHz in 5.2 GHz mode | -19.34 (ss_hot) | -17.8 | -17.51 (ff_cold) | dB | at most -8 | sp_5g2 | extracted |
+| S11 at 3.5 GHz in 3.5 GHz mode | -12.55 (ss_cold) | -11.76 | -11.22 (ff_cold) | dB | at most -8 | sp_3g5 | extracted |
+| S11 at 5.25 GHz in 5.2 GHz mode | -19.32 (ss_hot) | -17.78 | -17.49 (ff_cold) | dB | at most -8 | sp_5g2 | extracted |
 | In 2.4 GHz mode, S21 at 2.44 GHz less S21 at 5.25 GHz | 31.92 (ss_hot) | 33.48 | 33.48 (tt) | dB | at least 6 | sp_2g4 | extracted |
 | Least stability factor mu from 0.1 to 10 GHz, 2.4 GHz mode (mu above 1) | 1.031 (ff_cold) | 1.041 | 1.052 (ss_hot) |  | at least 1.0 | sp_2g4 | extracted |
 | Least stability factor mu from 0.1 to 10 GHz, 3.5 GHz mode (mu above 1) | 1.031 (ff_cold) | 1.041 | 1.052 (ss_hot) |  | at least 1.0 | sp_3g5 | extracted |
 | Least stability factor mu from 0.1 to 10 GHz, 5.2 GHz mode (mu above 1) | 1.031 (ff_cold) | 1.041 | 1.052 (ss_hot) |  | at least 1.0 | sp_5g2 | extracted |
 | Least stability factor mu from 0.1 to 10 GHz, fourth pin code (5.2 GHz mode) (mu above 1) | 1.031 (ff_cold) | 1.041 | 1.052 (ss_hot) |  | at least 1.0 | sp_5g2_alt | extracted |
 | Supply power in the highest-current pin code, fixed-seed mismatch at typical | 12.6 (tt sample 8) | - | 13.36 (tt sample 4) | mW | at most 15 | power | extracted |
-| Largest difference between the model's and the transistors' S21 at the three band centres | 0.1103 (ff_cold) | 0.1246 | 0.1492 (ss_hot) | dB | at most 1.0 | model | model |
-| IIP3 at 2.44 GHz in 2.4 GHz mode, from the model | -6.411 (tt) | -6.411 | -5.094 (ss_hot) | dBm | at least -10 (stretch) | model | model |
-| S22 at 2.44 GHz in 2.4 GHz mode | -10.49 (ss_hot) | -9.267 | -7.35 (ff_cold) | dB | at most -10 (stretch) | sp_2g4 | extracted |
-| S22 at 3.5 GHz in 3.5 GHz mode | -14.1 (tt) | -14.1 | -10.41 (ff_cold) | dB | at most -10 (stretch) | sp_3g5 | extracted |
-| S22 at 5.25 GHz in 5.2 GHz mode | -20.69 (ff_cold) | -18.28 | -15.9 (ss_hot) | dB | at most -10 (stretch) | sp_5g2 | extracted |
-| S22 at 5.25 GHz, fourth pin code (5.2 GHz mode) | -20.68 (ff_cold) | -18.27 | -15.89 (ss_hot) | dB | at most -10 (stretch) | sp_5g2_alt | extracted |
+| Largest difference between the model's and the transistors' S21 at the three band centres | 0.1101 (ff_cold) | 0.1243 | 0.149 (ss_hot) | dB | at most 1.0 | model | model |
+| IIP3 at 2.44 GHz in 2.4 GHz mode, from the model | -6.414 (tt) | -6.414 | -5.097 (ss_hot) | dBm | at least -10 (stretch) | model | model |
+| S22 at 2.44 GHz in 2.4 GHz mode | -10.5 (ss_hot) | -9.269 | -7.349 (ff_cold) | dB | at most -10 (stretch) | sp_2g4 | extracted |
+| S22 at 3.5 GHz in 3.5 GHz mode | -14.1 (tt) | -14.1 | -10.39 (ff_cold) | dB | at most -10 (stretch) | sp_3g5 | extracted |
+| S22 at 5.25 GHz in 5.2 GHz mode | -20.88 (ff_cold) | -18.43 | -16.01 (ss_hot) | dB | at most -10 (stretch) | sp_5g2 | extracted |
+| S22 at 5.25 GHz, fourth pin code (5.2 GHz mode) | -20.87 (ff_cold) | -18.42 | -16.01 (ss_hot) | dB | at most -10 (stretch) | sp_5g2_alt | extracted |
 | After a change from 5.2 GHz to 2.4 GHz mode (code 00 to 11) and back, no tone: time until the input stage's and the follower's currents stay within 2% of their steady state, worst of the four | 0.8057 (ff_cold) | 0.863 | 0.9642 (ss_cold) | us | at most 2 | bias_settle | extracted |
-| -10 dBm tone at each band centre in its code: largest voltage between two terminals, bulk included, of Mcas, M1, M2, MS1 to MS6, Msf and Msnk | 1.944 (ss_hot emf=0.2) | - | 2.479 (ff_cold emf=0.2) | V | at most 1.6 | function | extracted |
+| -10 dBm tone at each band centre in its code: largest voltage between two terminals, bulk included, of Mcas, M1, M2, MS1 to MS6, Msf and Msnk | 1.945 (ss_hot emf=0.2) | - | 2.479 (ff_cold emf=0.2) | V | at most 1.6 | function | extracted |
 | With band1 high and band0 swept at DC, en_mid stays above half the supply wherever en_low is above it (as a fraction of vdd) | 0.6686 (ss_cold) | 0.7057 | 0.7057 (tt) |  | at least 0.5 | decode | extracted |
 | Largest S11 over the 2.400 to 2.4835 GHz channel, 2.4 GHz mode | -21.1 (ss_hot) | -14.96 | -11.29 (ff_cold) | dB | at most -8 | sp_2g4 | extracted |
-| Least S21 over the 2.400 to 2.4835 GHz channel, 2.4 GHz mode | 11.44 (ss_hot) | 14.68 | 14.68 (tt) | dB | at least 10 | sp_2g4 | extracted |
-| Largest S11 over the 3.4 to 3.6 GHz channel, 3.5 GHz mode | -11.94 (ss_cold) | -11.03 | -10.91 (ff_cold) | dB | at most -8 | sp_3g5 | extracted |
-| Least S21 over the 3.4 to 3.6 GHz channel, 3.5 GHz mode | 13.48 (ss_hot) | 16.6 | 17.78 (ff_cold) | dB | at least 10 | sp_3g5 | extracted |
-| Largest S11 over the 5.15 to 5.35 GHz channel, 5.2 GHz mode | -17.33 (ss_hot) | -15.91 | -15.66 (ff_cold) | dB | at most -8 | sp_5g2 | extracted |
-| Least S21 over the 5.15 to 5.35 GHz channel, 5.2 GHz mode | 11.4 (ss_hot) | 12.61 | 13.44 (ff_cold) | dB | at least 10 | sp_5g2 | extracted |
-| Largest S11 over the 5.15 to 5.35 GHz channel, fourth pin code (5.2 GHz mode) | -17.33 (ss_hot) | -15.92 | -15.67 (ff_cold) | dB | at most -8 | sp_5g2_alt | extracted |
-| Least S21 over the 5.15 to 5.35 GHz channel, fourth pin code (5.2 GHz mode) | 11.4 (ss_hot) | 12.61 | 13.44 (ff_cold) | dB | at least 10 | sp_5g2_alt | extracted |
-| NF at 2.400 GHz, the channel's lower edge, in 2.4 GHz mode, from .noise with coil and port resistances | 1.774 (ff_cold) | 2.467 | 3.427 (ss_hot) | dB | at most 4.5 | noise_2g4 | extracted |
+| Least S21 over the 2.400 to 2.4835 GHz channel, 2.4 GHz mode | 11.45 (ss_hot) | 14.68 | 14.68 (tt) | dB | at least 10 | sp_2g4 | extracted |
+| Largest S11 over the 3.4 to 3.6 GHz channel, 3.5 GHz mode | -11.94 (ss_cold) | -11.04 | -10.91 (ff_cold) | dB | at most -8 | sp_3g5 | extracted |
+| Least S21 over the 3.4 to 3.6 GHz channel, 3.5 GHz mode | 13.48 (ss_hot) | 16.61 | 17.79 (ff_cold) | dB | at least 10 | sp_3g5 | extracted |
+| Largest S11 over the 5.15 to 5.35 GHz channel, 5.2 GHz mode | -17.32 (ss_hot) | -15.91 | -15.65 (ff_cold) | dB | at most -8 | sp_5g2 | extracted |
+| Least S21 over the 5.15 to 5.35 GHz channel, 5.2 GHz mode | 11.41 (ss_hot) | 12.61 | 13.44 (ff_cold) | dB | at least 10 | sp_5g2 | extracted |
+| Largest S11 over the 5.15 to 5.35 GHz channel, fourth pin code (5.2 GHz mode) | -17.32 (ss_hot) | -15.91 | -15.66 (ff_cold) | dB | at most -8 | sp_5g2_alt | extracted |
+| Least S21 over the 5.15 to 5.35 GHz channel, fourth pin code (5.2 GHz mode) | 11.41 (ss_hot) | 12.61 | 13.44 (ff_cold) | dB | at least 10 | sp_5g2_alt | extracted |
+| NF at 2.400 GHz, the channel's lower edge, in 2.4 GHz mode, from .noise with coil and port resistances | 1.774 (ff_cold) | 2.466 | 3.426 (ss_hot) | dB | at most 4.5 | noise_2g4 | extracted |
 | NF at 2.4835 GHz, the channel's upper edge, in 2.4 GHz mode, from .noise with coil and port resistances | 1.875 (ff_cold) | 2.683 | 3.838 (ss_hot) | dB | at most 4.5 | noise_2g4 | extracted |
-| NF at 3.4 GHz, the channel's lower edge, in 3.5 GHz mode, from .noise with coil and port resistances | 1.33 (ff_cold) | 1.756 | 2.269 (ss_hot) | dB | at most 4.5 | noise_3g5 | extracted |
+| NF at 3.4 GHz, the channel's lower edge, in 3.5 GHz mode, from .noise with coil and port resistances | 1.33 (ff_cold) | 1.755 | 2.269 (ss_hot) | dB | at most 4.5 | noise_3g5 | extracted |
 | NF at 3.6 GHz, the channel's upper edge, in 3.5 GHz mode, from .noise with coil and port resistances | 1.438 (ff_cold) | 1.931 | 2.549 (ss_hot) | dB | at most 4.5 | noise_3g5 | extracted |
 | NF at 5.15 GHz, the channel's lower edge, in 5.2 GHz mode, from .noise with coil and port resistances | 2.522 (ff_cold) | 3.344 | 4.323 (ss_hot) | dB | at most 5.0 | noise_5g2 | extracted |
 | NF at 5.35 GHz, the channel's upper edge, in 5.2 GHz mode, from .noise with coil and port resistances | 2.68 (ff_cold) | 3.544 | 4.576 (ss_hot) | dB | at most 5.0 | noise_5g2 | extracted |
 | Least mu from 0.1 to 10 GHz, 2.4 GHz mode, vdd and vdd_out bond wires 0.25 and 2 nH, vss and vss_out bond wires each 0.2 and 0.4 nH | 1.031 (ff_cold lsupply=0.25n lvss=0.2n lvss_out=0.2n) | - | 1.052 (ss_hot lsupply=2n lvss=0.4n lvss_out=0.4n) |  | at least 1.0 | sp_2g4 | extracted |
 | S11 at 2.44 GHz in 2.4 GHz mode, vdd and vdd_out bond wires 0.25 and 2 nH, vss and vss_out bond wires each 0.2 and 0.4 nH | -28.55 (ss_cold lsupply=2n lvss=0.2n lvss_out=0.2n) | - | -9.893 (ff_cold lsupply=0.25n lvss=0.4n lvss_out=0.2n) | dB | at most -8 | sp_2g4 | extracted |
 | Least mu from 0.1 to 10 GHz, 3.5 GHz mode, vdd and vdd_out bond wires 0.25 and 2 nH, vss and vss_out bond wires each 0.2 and 0.4 nH | 1.031 (ff_cold lsupply=0.25n lvss=0.2n lvss_out=0.2n) | - | 1.052 (ss_hot lsupply=2n lvss=0.4n lvss_out=0.4n) |  | at least 1.0 | sp_3g5 | extracted |
-| S11 at 3.5 GHz in 3.5 GHz mode, vdd and vdd_out bond wires 0.25 and 2 nH, vss and vss_out bond wires each 0.2 and 0.4 nH | -14.66 (ss_cold lsupply=0.25n lvss=0.4n lvss_out=0.4n) | - | -10.14 (ff_cold lsupply=2n lvss=0.4n lvss_out=0.4n) | dB | at most -8 | sp_3g5 | extracted |
+| S11 at 3.5 GHz in 3.5 GHz mode, vdd and vdd_out bond wires 0.25 and 2 nH, vss and vss_out bond wires each 0.2 and 0.4 nH | -14.67 (ss_cold lsupply=0.25n lvss=0.4n lvss_out=0.4n) | - | -10.14 (ff_cold lsupply=2n lvss=0.4n lvss_out=0.4n) | dB | at most -8 | sp_3g5 | extracted |
 | Least mu from 0.1 to 10 GHz, 5.2 GHz mode, vdd and vdd_out bond wires 0.25 and 2 nH, vss and vss_out bond wires each 0.2 and 0.4 nH | 1.031 (ff_cold lsupply=0.25n lvss=0.2n lvss_out=0.2n) | - | 1.052 (ss_hot lsupply=2n lvss=0.4n lvss_out=0.4n) |  | at least 1.0 | sp_5g2 | extracted |
-| S11 at 5.25 GHz in 5.2 GHz mode, vdd and vdd_out bond wires 0.25 and 2 nH, vss and vss_out bond wires each 0.2 and 0.4 nH | -32.25 (ss_cold lsupply=2n lvss=0.2n lvss_out=0.4n) | - | -12.77 (ff_cold lsupply=0.25n lvss=0.2n lvss_out=0.2n) | dB | at most -8 | sp_5g2 | extracted |
+| S11 at 5.25 GHz in 5.2 GHz mode, vdd and vdd_out bond wires 0.25 and 2 nH, vss and vss_out bond wires each 0.2 and 0.4 nH | -32.24 (ss_cold lsupply=2n lvss=0.2n lvss_out=0.4n) | - | -12.77 (ff_cold lsupply=0.25n lvss=0.2n lvss_out=0.2n) | dB | at most -8 | sp_5g2 | extracted |
 | Least mu from 0.1 to 10 GHz, fourth pin code, vdd and vdd_out bond wires 0.25 and 2 nH, vss and vss_out bond wires each 0.2 and 0.4 nH | 1.031 (ff_cold lsupply=0.25n lvss=0.2n lvss_out=0.2n) | - | 1.052 (ss_hot lsupply=2n lvss=0.4n lvss_out=0.4n) |  | at least 1.0 | sp_5g2_alt | extracted |
-| S11 at 5.25 GHz, fourth pin code (5.2 GHz mode), vdd and vdd_out bond wires 0.25 and 2 nH, vss and vss_out bond wires each 0.2 and 0.4 nH | -32.2 (ss_cold lsupply=2n lvss=0.2n lvss_out=0.4n) | - | -12.78 (ff_cold lsupply=0.25n lvss=0.2n lvss_out=0.2n) | dB | at most -8 | sp_5g2_alt | extracted |
-| S21 at 2.44 GHz in 2.4 GHz mode, bias reference 90 uA | 11.53 (ss_hot iref=90u) | - | 14.84 (ff_cold iref=90u) | dB | at least 10 | sp_2g4 | extracted |
+| S11 at 5.25 GHz, fourth pin code (5.2 GHz mode), vdd and vdd_out bond wires 0.25 and 2 nH, vss and vss_out bond wires each 0.2 and 0.4 nH | -32.19 (ss_cold lsupply=2n lvss=0.2n lvss_out=0.4n) | - | -12.78 (ff_cold lsupply=0.25n lvss=0.2n lvss_out=0.2n) | dB | at most -8 | sp_5g2_alt | extracted |
+| S21 at 2.44 GHz in 2.4 GHz mode, bias reference 90 uA | 11.54 (ss_hot iref=90u) | - | 14.84 (ff_cold iref=90u) | dB | at least 10 | sp_2g4 | extracted |
 | S11 at 2.44 GHz in 2.4 GHz mode, bias reference 90 uA | -25.51 (ss_cold iref=90u) | - | -13 (ff_cold iref=90u) | dB | at most -8 | sp_2g4 | extracted |
-| Least S21 over the 2.400 to 2.4835 GHz channel, 2.4 GHz mode, bias reference 90 uA | 10.9 (ss_hot iref=90u) | - | 14.12 (ff_cold iref=90u) | dB | at least 10 | sp_2g4 | extracted |
+| Least S21 over the 2.400 to 2.4835 GHz channel, 2.4 GHz mode, bias reference 90 uA | 10.91 (ss_hot iref=90u) | - | 14.12 (ff_cold iref=90u) | dB | at least 10 | sp_2g4 | extracted |
 | Largest S11 over the 2.400 to 2.4835 GHz channel, 2.4 GHz mode, bias reference 90 uA | -20.84 (ss_hot iref=90u) | - | -11.15 (ff_cold iref=90u) | dB | at most -8 | sp_2g4 | extracted |
-| S21 at 3.5 GHz in 3.5 GHz mode, bias reference 90 uA | 14.09 (ss_hot iref=90u) | - | 18.15 (ff_cold iref=90u) | dB | at least 10 | sp_3g5 | extracted |
+| S21 at 3.5 GHz in 3.5 GHz mode, bias reference 90 uA | 14.1 (ss_hot iref=90u) | - | 18.15 (ff_cold iref=90u) | dB | at least 10 | sp_3g5 | extracted |
 | S11 at 3.5 GHz in 3.5 GHz mode, bias reference 90 uA | -12.23 (ss_cold iref=90u) | - | -10.9 (ff_cold iref=90u) | dB | at most -8 | sp_3g5 | extracted |
-| Least S21 over the 3.4 to 3.6 GHz channel, 3.5 GHz mode, bias reference 90 uA | 12.95 (ss_hot iref=90u) | - | 17.27 (ff_cold iref=90u) | dB | at least 10 | sp_3g5 | extracted |
+| Least S21 over the 3.4 to 3.6 GHz channel, 3.5 GHz mode, bias reference 90 uA | 12.96 (ss_hot iref=90u) | - | 17.27 (ff_cold iref=90u) | dB | at least 10 | sp_3g5 | extracted |
 | Largest S11 over the 3.4 to 3.6 GHz channel, 3.5 GHz mode, bias reference 90 uA | -11.66 (ss_cold iref=90u) | - | -10.63 (ff_cold iref=90u) | dB | at most -8 | sp_3g5 | extracted |
 | S21 at 5.25 GHz in 5.2 GHz mode, bias reference 90 uA | 11.7 (ss_hot iref=90u) | - | 13.61 (ff_cold iref=90u) | dB | at least 10 | sp_5g2 | extracted |
-| S11 at 5.25 GHz in 5.2 GHz mode, bias reference 90 uA | -19.19 (ss_hot iref=90u) | - | -17.26 (ff_cold iref=90u) | dB | at most -8 | sp_5g2 | extracted |
+| S11 at 5.25 GHz in 5.2 GHz mode, bias reference 90 uA | -19.17 (ss_hot iref=90u) | - | -17.25 (ff_cold iref=90u) | dB | at most -8 | sp_5g2 | extracted |
 | Least S21 over the 5.15 to 5.35 GHz channel, 5.2 GHz mode, bias reference 90 uA | 10.81 (ss_hot iref=90u) | - | 12.85 (ff_cold iref=90u) | dB | at least 10 | sp_5g2 | extracted |
-| Largest S11 over the 5.15 to 5.35 GHz channel, 5.2 GHz mode, bias reference 90 uA | -17.3 (ss_hot iref=90u) | - | -15.54 (ff_cold iref=90u) | dB | at most -8 | sp_5g2 | extracted |
+| Largest S11 over the 5.15 to 5.35 GHz channel, 5.2 GHz mode, bias reference 90 uA | -17.29 (ss_hot iref=90u) | - | -15.53 (ff_cold iref=90u) | dB | at most -8 | sp_5g2 | extracted |
 | S21 at 5.25 GHz, fourth pin code (5.2 GHz mode), bias reference 90 uA | 11.7 (ss_hot iref=90u) | - | 13.61 (ff_cold iref=90u) | dB | at least 10 | sp_5g2_alt | extracted |
-| S11 at 5.25 GHz, fourth pin code (5.2 GHz mode), bias reference 90 uA | -19.19 (ss_hot iref=90u) | - | -17.27 (ff_cold iref=90u) | dB | at most -8 | sp_5g2_alt | extracted |
-| Least S21 over the 5.15 to 5.35 GHz channel, fourth pin code (5.2 GHz mode), bias reference 90 uA | 10.8 (ss_hot iref=90u) | - | 12.85 (ff_cold iref=90u) | dB | at least 10 | sp_5g2_alt | extracted |
-| Largest S11 over the 5.15 to 5.35 GHz channel, fourth pin code (5.2 GHz mode), bias reference 90 uA | -17.31 (ss_hot iref=90u) | - | -15.54 (ff_cold iref=90u) | dB | at most -8 | sp_5g2_alt | extracted |
+| S11 at 5.25 GHz, fourth pin code (5.2 GHz mode), bias reference 90 uA | -19.17 (ss_hot iref=90u) | - | -17.25 (ff_cold iref=90u) | dB | at most -8 | sp_5g2_alt | extracted |
+| Least S21 over the 5.15 to 5.35 GHz channel, fourth pin code (5.2 GHz mode), bias reference 90 uA | 10.81 (ss_hot iref=90u) | - | 12.85 (ff_cold iref=90u) | dB | at least 10 | sp_5g2_alt | extracted |
+| Largest S11 over the 5.15 to 5.35 GHz channel, fourth pin code (5.2 GHz mode), bias reference 90 uA | -17.3 (ss_hot iref=90u) | - | -15.53 (ff_cold iref=90u) | dB | at most -8 | sp_5g2_alt | extracted |
 | Supply power in the highest-current pin code, bias reference 110 uA, nominal devices at typical | 14.17 (tt iref=110u) | - | 14.17 (tt iref=110u) | mW | at most 15 | power | extracted |
 <!-- end of generated table -->
 
@@ -290,7 +290,7 @@ benches, model bench for IIP3, power_corners for power).
 | gain (dB) | 14.2 | 14.99 | 12 | 17.34 | 11.4 | 13.41 |
 | NF (dB) | 3 | 2.56 | 2.9 | 1.83 | 2.8 | 3.44 |
 | S11 (dB) | -20.1 | -18.2 | -20 | -11.8 | -17.4 | -17.8 |
-| S22 (dB) | -18.8 | -9.3 | -12.7 | -14.1 | -17.6 | -18.3 |
+| S22 (dB) | -18.8 | -9.3 | -12.7 | -14.1 | -17.6 | -18.4 |
 | IIP3 (dBm) | -6.9 | -6.4 (model), -9.3 (transistors) | -4.6 | -8.3 (model) | -5.2 | -4.3 (model) |
 | power (mW) | 5.4 | 12.9 | 5.4 | 13.0 | 4.2 | 11.4 |
 
@@ -318,7 +318,7 @@ At ss, 1.32 V and -40 C the 5.2 GHz codes fail. mu falls below 1 near 4.5 GHz on
 both ground wires approach 0.4 nH, and reactive source and load terminations can
 then sustain an oscillation (signoff/pending). At the four sign-off corners, over
 the box, the least mu from 0.1 GHz is 1.031 (ff_cold, set at 0.1 GHz), and
-the least mu above 0.5 GHz, the in-band margin, is 1.49 in 2.4 GHz mode, 1.05 in
+the least mu above 0.5 GHz, the in-band margin, is 1.49 in 2.4 GHz mode, 1.04 in
 3.5 GHz mode and 1.03 in 5.2 GHz mode (ss_cold, 2 nH of vdd wire, 0.4 nH on each
 ground wire; sp benches, extracted core). With the default wires it is 1.50, 1.50
 and 1.46 at ff_cold. S11 at the centres stays at -9.9 dB or better over the box.

@@ -317,15 +317,15 @@ shorten it further at a cost of 0.01 to 0.02 dB of NF, and was not needed.
 
 | figure | worst at the four corners | where |
 |---|---|---|
-| S21 over the 2.4 GHz channel | 11.44 dB | ss_hot |
+| S21 over the 2.4 GHz channel | 11.45 dB | ss_hot |
 | S21 over the 3.5 GHz channel | 13.48 dB | ss_hot |
-| S21 over the 5.2 GHz channel | 11.40 dB | ss_hot |
-| S11 over the 2.4, 3.5 and 5.2 GHz channels | -11.29, -10.91, -15.66 dB | ff_cold |
+| S21 over the 5.2 GHz channel | 11.41 dB | ss_hot |
+| S11 over the 2.4, 3.5 and 5.2 GHz channels | -11.29, -10.91, -15.65 dB | ff_cold |
 | NF at the channel edges | 3.84 dB (2.4835 GHz), 2.55 dB (3.6 GHz), 4.58 dB (5.35 GHz) | ss_hot |
 | least mu above 0.5 GHz, default wires | 1.50, 1.50, 1.46 | ff_cold |
-| least mu above 0.5 GHz over the wire box | 1.49, 1.05, 1.03 | ff_cold, ff_cold, ss_cold (2 nH, 0.4 nH) |
+| least mu above 0.5 GHz over the wire box | 1.49, 1.04, 1.03 | ff_cold, ff_cold, ss_cold (2 nH, 0.4 nH) |
 | S11 at the centres over the wire box | -9.89, -10.14, -12.77 dB | ff_cold |
-| S21 over the channels at 90 uA | 10.90, 12.95, 10.81 dB | ss_hot |
+| S21 over the channels at 90 uA | 10.91, 12.96, 10.81 dB | ss_hot |
 | supply power at 110 uA | 14.17 mW at tt (16.05 mW at ff_cold, recorded) | |
 | bias settling after a band change | 0.96 us | ss_cold |
 
@@ -597,9 +597,9 @@ not rerun at the crossings. The tightest cases were:
 | S21 over the 5.2 GHz channel at 90 uA | 10.10 dB | ss with res bcs and cap wcs | 10.81 dB (ss_hot) |
 | S11 over the 3.5 GHz channel | -9.67 dB | ss with cap bcs | -10.91 dB (ff_cold) |
 | S11 at 3.5 GHz over the wire box | -9.33 dB | ss with cap bcs | -10.14 dB (ff_cold) |
-| S21 over the 5.2 GHz channel | 10.70 dB | ss with res bcs and cap wcs | 11.40 dB (ss_hot) |
+| S21 over the 5.2 GHz channel | 10.70 dB | ss with res bcs and cap wcs | 11.41 dB (ss_hot) |
 | NF at 5.35 GHz | 4.68 dB | ss with res bcs and cap wcs | 4.58 dB (ss_hot) |
-| S21 over the 2.4 GHz channel at 90 uA | 11.00 dB | ss with res bcs and cap wcs | 10.90 dB (ss_hot) |
+| S21 over the 2.4 GHz channel at 90 uA | 11.00 dB | ss with res bcs and cap wcs | 10.91 dB (ss_hot) |
 
 Every other row of those benches held. The mu case is not mended; with the ss
 corners' wcs passives at 1.32 V and -40 C the 5.2 GHz codes fall further below
@@ -609,6 +609,35 @@ which the 90 uA case at the res bcs crossing (10.10 dB) cannot give. S22 at
 2.44 GHz (stretch) read -8.58 dB at ss with cap bcs. Before the re-centring,
 the same run on the earlier core had its thinnest case at S11 at 2.44 GHz with
 ss and cap bcs (-8.22 dB); it now reads -12.33 dB there.
+
+The crossing column comes from the core before the wide-metal spacing fix
+below; the last column is the present signoff run, in which the four-corner
+worst of these rows moved by 0.007 dB or less. On the present core the mu case
+reads 0.996 (signoff/pending).
+
+## Wide-metal spacing
+
+**Metal3 halves 0.21 um apart over the follower and its sink.** The Metal3
+over each stripe row of Msf and Msnk was split 0.105 um either side of the
+centre line, at the plain Metal3 space. Both halves are wider than 0.39 um and
+run side by side across the whole device, which needs 0.24 um (M3.e). The
+halves and the stripes' via2 now start 0.12 um off the centre line, and a
+Metal2 patch lengthens each stripe by 0.02 um so that it still ends 0.05 um
+past the outer cut (V2.c1); every stripe keeps two cuts.
+
+**Middle spine 0.365 um from CQ's bottom plate.** In tank_bank the vss spine
+between bank_low and the de-Q branch ran on Metal5 0.365 um from CQ's bottom
+plate for 15.2 um. Both are wider than 10 um, which needs 0.6 um (M5.f). The
+spine's Metal5 now stops 0.6 um short of the plate; its Metal3 and Metal4
+keep their width. chotune_core places both cells and had the same three
+places.
+
+signoff's drc reported none of them, and neither did the kit's deck run on its
+own on the built GDS (run_drc.py, deep and flat modes): its M3.e and M5.f
+checks found nothing on output_buffer and tank_bank before the change. A
+wide-line space check outside the repository (KLayout, Metal2 to Metal5, rules
+Mn.e and Mn.f) found the six places before the change and none after, on all
+eight drawn cells. It is not part of CI.
 
 ## Simulator traps
 
