@@ -51,7 +51,7 @@ proc stripe_vias {fingers length finger_width centre_x centre_y even_side} {
         set outer [expr {$centre_y + $side * ($finger_width / 2 - 0.265)}]
         set cap [expr {$centre_y + $side * ($finger_width / 2 - 0.215)}]
         rect via2 [expr {$x - 0.1}] [expr {min($inner, $outer)}] [expr {$x + 0.1}] [expr {max($inner, $outer)}]
-        rect metal2 [expr {$x - 0.1}] [expr {min($inner, $cap)}] [expr {$x + 0.1}] [expr {max($inner, $cap)}]
+        rect metal2 [expr {$x - 0.1}] [expr {min($outer, $cap)}] [expr {$x + 0.1}] [expr {max($outer, $cap)}]
     }
 }
 
